@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* sopra_comp.sp  -  two-stage comparator with built-in offset
+* ---------------------------------------------------------------------------
+.subckt sopra_comp vdda vss en ibias_comp inp inn out
+
+* enable inverter
+XMenp  en_b  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ long L: low leakage, slow edge is fine
+* Two short NMOS in series: long NMOS leak nA at 85 C, a stack far less.
+XMenn1 en_b  en    en_s  vss   sg13_lv_nmos w=0.3u l=0.13u  $ short L: lowest leakage of this kit
+XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against leakage
+
+* bias input behind the enable switch
+XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.53 V at slow_cold; 0.5 nA leakage at 85 C
+XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirrors off in power-down
+XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u  $ same size as the tail: 1:1
+
+* tail and input pair, bodies on the common source
+XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u  $ 1.5 x bias: 390 nA tail for speed
+XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u  $ twice the width: built-in offset, 30 mV at 27 C
+XMinn  d2    inn   tail  tail  sg13_lv_pmos w=3u l=3u  $ 9 um2 against mismatch
+
+* NMOS mirror load
+XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ low VGS: pair VSD at least 0.11 V with its gates at 0 V
+XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ matched to the diode side
+
+* second stage
+XMcs   o1    d2    cs_s  vss   sg13_lv_nmos w=0.5u l=1u  $ small gate on d2; trips within 6 mV of d1
+XMcsen cs_s  en    vss   vss   sg13_lv_nmos w=0.5u l=0.13u  $ series switch: stops the leakage of XMcs in power-down
+XMsrc  o1    pbias vdda  vdda  sg13_lv_pmos w=0.2u l=1u  $ about 100 nA; short L: low resistance, fast o1
+
+* output inverter
+XMinvp out   o1    vdda  vdda  sg13_lv_pmos w=0.3u l=0.3u  $ small gate on o1, low leakage
+XMinvn out   o1    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ small gate on o1, shortest L leaks least
+
+* power-down clamps
+XMpo   o1    en    vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ out low in power-down, low leakage
+XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ second stage off in power-down, shortest L leaks least
+
+* wire loads
+XCwenb  en_b  vss cparasitic c=2f
+XCwens  en_s  vss cparasitic c=1f
+XCwcss  cs_s  vss cparasitic c=1f
+XCwbias pbias vss cparasitic c=3f
+XCwtail tail  vss cparasitic c=3f
+XCwd1   d1    vss cparasitic c=2f
+XCwd2   d2    vss cparasitic c=2f
+XCwo1   o1    vss cparasitic c=2f
+.ends sopra_comp

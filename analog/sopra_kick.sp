@@ -1,0 +1,37 @@
+* ---------------------------------------------------------------------------
+* sopra_kick.sp  -  enable-driven start-up one-shot
+* ---------------------------------------------------------------------------
+.subckt sopra_kick vdda vss en pgate
+
+* local enable complement
+xmip en_b    en      vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum inverter
+xmin en_b    en      vss  vss  sg13_lv_nmos w=0.15u l=0.13u   $ minimum inverter
+
+* timer, charged while en is high, emptied at once while en is low
+xmtp timer   en_b    vdda vdda sg13_lv_pmos w=0.15u l=8u      $ long L: about 0.3 us on the timer cap
+xmtn timer   en_b    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ fast re-arm
+xct  timer   vss     cap_cmim  w=15u l=15u                    $ timer cap, 340 fF
+
+* armed while the timer is low
+xmsp armed   timer   vdda vdda sg13_lv_pmos w=0.15u l=1u      $ long L: small crossover current
+xmsn armed   timer   vss  vss  sg13_lv_nmos w=0.15u l=1u      $ long L: small crossover current
+
+* fire = en and armed
+xmap fire_b  en      vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum NAND
+xmbp fire_b  armed   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum NAND
+xman fire_b  en      stack vss sg13_lv_nmos w=0.3u  l=0.13u   $ minimum NAND
+xmbn stack   armed   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ minimum NAND
+xmfp fire    fire_b  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum inverter
+xmfn fire    fire_b  vss  vss  sg13_lv_nmos w=0.15u l=0.13u   $ minimum inverter
+
+* bounded sink on the core's PMOS gate line
+xmk  pgate   fire    vss  vss  sg13_lv_nmos w=0.3u  l=24u     $ long L: about 2 uA bound on the kick
+
+* wire loads
+xcw1  en_b    vss cparasitic c=2f                                $ short local net
+xcw2  timer   vss cparasitic c=2f                                $ short local net
+xcw3  armed   vss cparasitic c=2f                                $ short local net
+xcw4  fire_b  vss cparasitic c=2f                                $ short local net
+xcw5  fire    vss cparasitic c=2f                                $ to the kick device
+xcw6  stack   vss cparasitic c=1f                                $ inside the NAND
+.ends sopra_kick

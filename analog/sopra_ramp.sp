@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* sopra_ramp.sp  -  cascoded current ramp with reset switch
+* ---------------------------------------------------------------------------
+.subckt sopra_ramp vdda vss en ramp_reset ibias_ramp vramp
+
+* enable inverter
+XMenp  en_b  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ long L: low leakage, slow edge is fine
+* Two short NMOS in series: long NMOS leak nA at 85 C, a stack far less.
+XMenn1 en_b  en    en_s  vss   sg13_lv_nmos w=0.3u l=0.13u  $ short L: lowest leakage of this kit
+XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against leakage
+
+* bias input: self-cascoded diode behind the enable switch
+XMsw   gate  en_b  ibias_ramp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.55 V at slow_cold; 0.5 nA leakage at 85 C
+XMoff  gate  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirror off in power-down
+XMin   mid   gate  vdda  vdda  sg13_lv_pmos w=7.4u l=8u  $ 7.4 x output width: 260 nA in
+XMinc  gate  gate  mid   vdda  sg13_lv_pmos w=40u l=1u ng=4  $ wide and short: about 0.12 V VSD on the input device
+
+* mirror output
+XMout  cas   gate  vdda  vdda  sg13_lv_pmos w=1u l=9.5u  $ long L: 35 nA at typical, high output resistance
+XMoutc vramp gate  cas   vdda  sg13_lv_pmos w=5.4u l=1u  $ cascode, 1/7.4 of the input cascode
+
+* integrating capacitor
+XCramp vramp vss   cap_cmim w=56.6u l=56.6u  $ 4.8 pF: 400 clocks to 0.36 V at 35 nA
+
+* reset switch
+* Shortest L: long NMOS leak more here, about 1 nA at 85 C.
+XMrst  vramp ramp_reset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ leakage 0.3 nA at 85 C, little charge injected
+
+* wire loads
+XCwenb  en_b  vss cparasitic c=2f
+XCwens  en_s  vss cparasitic c=1f
+XCwgate gate  vss cparasitic c=5f
+XCwmid  mid   vss cparasitic c=3f
+XCwcas  cas   vss cparasitic c=3f
+.ends sopra_ramp

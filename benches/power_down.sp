@@ -1,0 +1,44 @@
+SOPRA powered-down supply current
+* ---------------------------------------------------------------------------
+* power_down.sp  -  analog supply current after power down
+* ---------------------------------------------------------------------------
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include analog/sopra_adc.sp
+
+* supplies, powered up in 100 ns
+* The reference's npn13G2 with self-heating fails the operating point at
+* zero current and -40 C, so the run starts from 0 V (uic) and ramps up.
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+
+* controller levels as the controller leaves them: wake, ramp on, then off at 30 us
+Ven     en_source     0 PWL(0 0 2u 0 2.002u {vddd} 30u {vddd} 30.002u 0)
+Venr    en_ramp_source 0 PWL(0 0 25u 0 25.002u {vddd} 30u {vddd} 30.002u 0)
+Vrst    reset_source  0 PWL(0 0 100n {vddd})
+Vsg     ground_source 0 PWL(0 0 2u 0 2.002u {vddd} 30u {vddd} 30.002u 0)
+Vlow    low_source    0 0
+Ren     en_source      en_in            1k  $ source impedances
+Renr    en_ramp_source en_ramp_in       1k
+Rrst    reset_source   ramp_reset_in    1k
+Rsg     ground_source  sel_ground_in    1k
+Rsi     low_source     sel_input_in     1k
+Rsr     low_source     sel_reference_in 1k
+
+* input at half the reference through 10 kOhm
+Evin    vin_source 0 vref 0 0.5
+Rvin    vin_source vin 10k                   $ sensor source impedance
+
+* macro, comparator output into a kit buffer as on the controller's input
+Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in sel_ground_in sel_input_in sel_reference_in
++ comp_out vref sopra_adc
+Xload comp_load comp_out vddd 0 sg13g2_buf_1  $ the controller's input load
+
+.control
+save vdda#branch vref
+tran 10n 100u 0 200n uic
+meas tran vref_on find v(vref) at=29u
+meas tran vdda_off avg vdda#branch from=80u to=100u
+let off_na = -vdda_off * 1e9
+echo "off_na = $&off_na"
+.endc
+.end

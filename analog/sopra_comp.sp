@@ -9,6 +9,12 @@ XMenp  en_b  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ long L: low leakage,
 XMenn1 en_b  en    en_s  vss   sg13_lv_nmos w=0.3u l=0.13u  $ short L: lowest leakage of this kit
 XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against leakage
 
+* delayed enable for the output clamp
+* The first stage starts with d2 ahead of d1; the clamp holds out low until it settles.
+XMdlyp en_d  en_b  vdda  vdda  sg13_lv_pmos w=0.15u l=16u  $ weak pull-up: clamp released about 0.3 us after en
+XMdlyn en_d  en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ clamp back on at once in power-down
+XCdly  en_d  vss   cap_cmim w=8u l=8u  $ 96 fF sets the delay; a MIM cap has no gate leakage
+
 * bias input behind the enable switch
 XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.53 V at slow_cold; 0.5 nA leakage at 85 C
 XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirrors off in power-down
@@ -24,8 +30,8 @@ XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ low VGS: pair VSD at le
 XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ matched to the diode side
 
 * second stage
-XMcs   o1    d2    cs_s  vss   sg13_lv_nmos w=0.5u l=1u  $ small gate on d2; trips within 6 mV of d1
-XMcsen cs_s  en    vss   vss   sg13_lv_nmos w=0.5u l=0.13u  $ series switch: stops the leakage of XMcs in power-down
+XMcs   cs_s  d2    vss   vss   sg13_lv_nmos w=0.5u l=1u  $ small gate on d2; trips within 6 mV of d1
+XMcsen o1    en    cs_s  vss   sg13_lv_nmos w=0.5u l=0.13u  $ cascode on XMcs while on; open in power-down against leakage
 XMsrc  o1    pbias vdda  vdda  sg13_lv_pmos w=0.2u l=1u  $ about 100 nA; short L: low resistance, fast o1
 
 * output inverter
@@ -33,12 +39,13 @@ XMinvp out   o1    vdda  vdda  sg13_lv_pmos w=0.3u l=0.3u  $ small gate on o1, l
 XMinvn out   o1    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ small gate on o1, shortest L leaks least
 
 * power-down clamps
-XMpo   o1    en    vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ out low in power-down, low leakage
+XMpo   o1    en_d  vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ out low in power-down and at start, low leakage
 XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ second stage off in power-down, shortest L leaks least
 
 * wire loads
 XCwenb  en_b  vss cparasitic c=2f
 XCwens  en_s  vss cparasitic c=1f
+XCwend  en_d  vss cparasitic c=2f
 XCwcss  cs_s  vss cparasitic c=1f
 XCwbias pbias vss cparasitic c=3f
 XCwtail tail  vss cparasitic c=3f

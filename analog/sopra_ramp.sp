@@ -13,7 +13,7 @@ XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against le
 XMsw   gate  en_b  ibias_ramp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.55 V at slow_cold; 0.5 nA leakage at 85 C
 XMoff  gate  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirror off in power-down
 XMin   mid   gate  vdda  vdda  sg13_lv_pmos w=7.4u l=8u  $ 7.4 x output width: 260 nA in
-XMinc  gate  gate  mid   vdda  sg13_lv_pmos w=40u l=1u ng=4  $ wide and short: about 0.12 V VSD on the input device
+XMinc  gate  gate  mid   vdda  sg13_lv_pmos w=40u l=1u ng=4  $ wide and short: 0.1 to 0.14 V VSD on the input device
 
 * mirror output
 XMout  cas   gate  vdda  vdda  sg13_lv_pmos w=1u l=9.5u  $ long L: 35 nA at typical, high output resistance

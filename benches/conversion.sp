@@ -2,7 +2,6 @@ SOPRA one conversion, controller under d_cosim
 * ---------------------------------------------------------------------------
 * conversion.sp  -  one transistor conversion with the Icarus controller
 * ---------------------------------------------------------------------------
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/sopra_adc.sp
 
 .param fraction = 0.5

@@ -2,7 +2,6 @@ SOPRA ground crossing and comparator delay against common mode
 * ---------------------------------------------------------------------------
 * ground_crossing.sp  -  ramp release to ground crossing, comparator delay
 * ---------------------------------------------------------------------------
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * sequence; the static run holds the reset and steps the mux later
 .param t_release  = 25u

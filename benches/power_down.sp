@@ -2,7 +2,6 @@ SOPRA powered-down supply current
 * ---------------------------------------------------------------------------
 * power_down.sp  -  analog supply current after power down
 * ---------------------------------------------------------------------------
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/sopra_adc.sp
 
 * supplies, powered up in 100 ns

@@ -67,3 +67,44 @@ shown, with its failing case, its severity, the fix taken and the test or run th
      - Risk to error_10
      - Long, narrow input pair and wide NMOS load.
      - ground_crossing (30 samples); error_10; delays printed by ground_crossing
+
+2. Second reading of the plan
+=============================
+
+A second reading of the plan's controller sequence and start-up kick found two more cases.
+Neither failed on the circuit as built, but both fixes were taken as margin, and each case
+stays as a row of the project's own configuration at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - With a fast ramp and an input at 96% of the reference, the mux step to the reference
+       leaves about 11 mV of overdrive. The comparator can then still be high when two clocks
+       of blanking end, so the reference stamp is copied and the code reads 255 instead of
+       about 246. An input near 4% reads 0 in the same way.
+     - Misses error_90 near the range ends, if the comparator is slow
+     - After blanking the controller keeps watching a comparator that is still high. A fall
+       arms it, and the next rise is stamped. The previous stamp is copied only after 16
+       clocks without a fall. The comparator of this circuit falls within the blanking, so a
+       controller with the plan's copy at once gave the same codes at 4% and 96% at fast_hot
+       and slow_cold (errors of -0.24 and +0.24 LSB, run once outside CI).
+     - range_ends (fraction 0.04 and 0.96 at the three corners)
+   * - 9
+     - A restart one or two clocks after a conversion drops `en` for only 125 to 250 ns. The
+       gate lines reach their rails, but the kick's timing node may not have recovered, so
+       the next rising edge of `en` gives a short kick or none and the core can stay at zero
+       current. The ramp never starts and the conversion overflows.
+     - Blocks the design, if the kick re-arms slowly
+     - The kick's timer is emptied by a minimum-length NMOS while `en` is low, so it re-arms
+       within a few nanoseconds. With `en` low for only 125 ns the reference restarted in
+       1.47 to 1.52 us at the three corners (ref_startup with a shortened off time, run once
+       outside CI). The controller also holds `en` low for at least 32 clocks (4 us) after
+       each conversion and after reset.
+     - ref_restart (ref_startup re-enabled exactly 4 us after power-down, three corners)

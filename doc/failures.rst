@@ -67,3 +67,57 @@ that the current budget allows.
 vref settles at 371 to 376 mV instead of about 362 mV. The follower at the top of the
 divider sees the largest drain voltage and needs a smaller VGS, so the divider's output lies
 a little above VBE/3. The ramp is sized for the measured vref.
+
+2. Ramp, comparator and mux
+===========================
+
+2.1 Ramp current too high
+-------------------------
+The ramp's cascode was first one PMOS finger of 40 um. In the kit's model such a finger shows
+a VSG about 80 mV lower than narrow fingers, and the ramp current came out 2.4 times too
+high. The device is now four fingers (``ng=4``). The same effect had broken a 24 um device of
+the comparator's pair.
+
+2.2 Ramp mirror ratio
+---------------------
+With an output device 8 um long the ramp mirror gave 41 nA instead of 35 nA. The output
+device is now 9.5 um long, and at an exact 260 nA input the ramp current is 35.2 nA at
+typical, 34.2 nA at slow_cold and 36.7 nA at fast_hot.
+
+2.3 Ramp bow from the reset switch
+----------------------------------
+A long reset switch leaked with a current that depends on its VDS and bowed the ramp by 3.5%
+at fast_hot. Long NMOS devices leak more in this kit, so the switch is now 0.3 um / 0.13 um,
+which leaks 0.27 nA and leaves a slope change of 0.13%.
+
+2.4 Comparator offset collapse with a wide load
+-----------------------------------------------
+An NMOS load of 4 um / 2 um ran at a VGS of 85 mV (about 2.7 VT) and the first-stage gain
+collapsed, so the built-in offset fell to 19 mV at fast_hot. The load is now 2 um / 4 um.
+
+2.5 Comparator delay
+--------------------
+A large second-stage gate on the first-stage output and a slow second stage of 49 nA gave a
+delay of 523 ns. A small 0.5 um / 1 um second stage with a short source brought it to about
+150 ns. The delay is constant to within 6 ns between 0 V and 0.36 V common mode, so it cancels
+in the code. Faster second stages reached 66 to 109 ns but moved the offset by 1.4 to 3 mV
+between common modes and were not used.
+
+2.6 Leakage with the enables low
+--------------------------------
+The first cells leaked 10 nA (comparator), 2.7 nA (mux) and 1.2 nA (ramp) at fast_hot with
+every enable low, mostly through long or 0.15 um wide NMOS devices. Stacked minimum-length
+NMOS, long PMOS and a switch in series with the second stage bring the three cells to 3.3 nA.
+
+2.7 Bias current lost in the enable switch
+------------------------------------------
+A long PMOS enable switch in the comparator's bias input had only about 0.53 V of VSG at
+slow_cold, and the bias sink fell 4% below its set current. The switch is now 1 um / 0.3 um.
+
+2.8 Output glitch at comparator enable
+--------------------------------------
+The comparator output rose to the rail for 50 to 100 ns when its enable rose, because the
+first-stage output charged before the mirror's diode node. A delayed enable (a weak long PMOS
+into 96 fF of cap_cmim) now holds the output low for about 0.3 us. MOS capacitors failed in
+that place, with too little capacitance below threshold and 4 nA of gate leakage in
+power-down.

@@ -56,7 +56,7 @@ module sopra_ctrl (
     logic [2:0]  blank_count;
     logic [4:0]  hold_count;
     logic        armed;
-    logic [11:0] remainder;
+    logic [10:0] remainder;
     logic [8:0]  quotient;
     logic [3:0]  bit_count;
 
@@ -120,7 +120,7 @@ module sopra_ctrl (
     logic [11:0] shifted;
     assign numerator   = count1 - count0;
     assign denominator = count2 - count0;
-    assign shifted     = {remainder[10:0], 1'b0};
+    assign shifted     = {remainder, 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -192,6 +192,7 @@ module sopra_ctrl (
                     end
                 end
 
+                // Three stamps on one ramp
                 RAMP: begin
                     halves <= halves + 11'd2;
 
@@ -257,13 +258,13 @@ module sopra_ctrl (
                 DIVIDE: begin
                     bit_count <= bit_count + 4'd1;
                     if (bit_count == 4'd0) begin
-                        remainder <= {1'b0, numerator};
+                        remainder <= numerator;
                     end else if (bit_count <= 4'(QUOTIENT_BITS)) begin
                         if (shifted >= {1'b0, denominator}) begin
-                            remainder <= shifted - {1'b0, denominator};
+                            remainder <= 11'(shifted - {1'b0, denominator});
                             quotient  <= {quotient[7:0], 1'b1};
                         end else begin
-                            remainder <= shifted;
+                            remainder <= shifted[10:0];
                             quotient  <= {quotient[7:0], 1'b0};
                         end
                     end else begin
@@ -281,7 +282,6 @@ module sopra_ctrl (
 
                 default: state <= OFF;
             endcase
-
         end
     end
 

@@ -39,7 +39,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib numpy
 
-doc/ref_startup.png: $(VENV)/bin/python scripts/plot_startup.py $(wildcard analog/*.sp) benches/ref_startup.sp
+doc/ref_startup.png: scripts/plot_startup.py $(wildcard analog/*.sp) benches/ref_startup.sp | $(VENV)/bin/python
 	$(SIGNOFF) sim $(CONFIG) ref_startup --corner typical --samples 0
 	$(VENV)/bin/python scripts/plot_startup.py $(STARTUP) $@
 

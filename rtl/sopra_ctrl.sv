@@ -219,7 +219,8 @@ module sopra_ctrl (
                         hold_count    <= '0;
                         armed         <= 1'b0;
                     end else if (blank_count != '0) begin
-                        // Samples up to two clocks after the mux step are ignored
+                        // Two clocks of blanking after the mux step; the count also
+                        // covers the synchroniser's two clocks of latency
                         blank_count <= blank_count - 3'd1;
                     end else if (crossing || (step != GROUND && still_high
                                               && hold_count == 5'(HOLD_CLOCKS - 1))) begin

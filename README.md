@@ -59,13 +59,33 @@ The cells and their sources are listed in the following table.
 ## 2. Results
 
 The table gives the figures of the run `signoff run signoff/sopra.toml` made by `.ci/run` on a
-clean clone on 2026-12-25. Every figure comes from the schematic, with the kit's wire loads on
-the internal nets and the controller in d_cosim under Icarus. A range spans the three corners
-(typical; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C) and the rows' fractions.
+clean clone on 2026-12-25, which took 1,052 s of wall time on 8 cores. Every figure comes from
+the schematic, with the kit's wire loads on the internal nets and the controller in d_cosim
+under Icarus. A range spans the three corners (typical; slow_cold: ss, 1.08 V, -40 C;
+fast_hot: ff, 1.32 V, 85 C) and the rows' fractions.
 
 | Row | Limit | Result | Corners |
 |---|---|---|---|
-RESULTS
+| tc_ref | at most 150 ppm/C | 8.0 to 44.0 ppm/C | three |
+| tc_ref_typical (stretch) | at most 60 ppm/C | 18.0 ppm/C | typical |
+| sigma_ref | at most 6 mV | 3.05 mV, 30 samples | typical |
+| ref_startup | at most 25 us | 1.45 to 1.51 us | three |
+| ref_loops | at least 45 deg | 83.4 to 104.6 deg, three loops | three |
+| ground_crossing | at least 125 ns | 3,326 ns, least of 30 samples | typical |
+| function_typical | within 1.5 LSB | 0 LSB at 0% and 110% | typical |
+| function | one valid code | 1 | three |
+| first_code | at most 120 us | 73.7 to 93.0 us | three |
+| error_90 | within 1.5 LSB | -0.4 LSB | three |
+| error_10 | within 1.5 LSB | +0.4 LSB | typical |
+| error_50 | within 1.5 LSB | 0 LSB | typical |
+| raw_error_90 (printed) | none | -45.5 to +45.7 LSB | three |
+| ramp_counts | 256 to 560 counts | 315 to 466 counts | three |
+| active_current | at most 6 uA | 4.23 uA | typical |
+| off_current | at most 50 nA | 28.2 nA | fast_hot |
+| branch_floor (project) | at least 200 nA | 241 to 261 nA | three |
+| ref_restart (project) | at most 25 us | 1.47 to 1.52 us | three |
+| range_ends (project) | within 1.5 LSB | -0.76 to +0.24 LSB at 4% and 96% | three |
+| verilator_conversion, model_agreement, model_inl, controller_bench, controller_reset, flow_slack, flow_violations | as specified | not measured, benches not built yet | |
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints. The main ones are the model, the Verilator build, the controller's own bench

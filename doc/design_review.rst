@@ -94,7 +94,8 @@ stays as a row of the project's own configuration at the three corners.
        arms it, and the next rise is stamped. The previous stamp is copied only after 16
        clocks without a fall. The comparator of this circuit falls within the blanking, so a
        controller with the plan's copy at once gave the same codes at 4% and 96% at fast_hot
-       and slow_cold (errors of -0.24 and +0.24 LSB, run once outside CI).
+       and slow_cold (errors of -0.24 and +0.24 LSB, from one signoff sim of the conversion bench on the
+       schematic, outside CI).
      - range_ends (fraction 0.04 and 0.96 at the three corners)
    * - 9
      - A restart one or two clocks after a conversion drops `en` for only 125 to 250 ns. The
@@ -104,7 +105,7 @@ stays as a row of the project's own configuration at the three corners.
      - Blocks the design, if the kick re-arms slowly
      - The kick's timer is emptied by a minimum-length NMOS while `en` is low, so it re-arms
        within a few nanoseconds. With `en` low for only 125 ns the reference restarted in
-       1.47 to 1.52 us at the three corners (ref_startup with a shortened off time, run once
-       outside CI). The controller also holds `en` low for at least 32 clocks (4 us) after
+       1.47 to 1.52 us at the three corners (one signoff sim of ref_startup with a shortened
+       off time on the schematic, outside CI). The controller also holds `en` low for at least 32 clocks (4 us) after
        each conversion and after reset.
      - ref_restart (ref_startup re-enabled exactly 4 us after power-down, three corners)

@@ -8,7 +8,8 @@ settle for 25 us, releases one ramp and stamps three crossings on it: ground (n0
     code = min(255, round(256 * (n1 - n0) / (n2 - n0)))
 
 so the comparator's offset and delay and the ramp's slope cancel, and then powers the analog
-macro down again. One conversion takes 74 to 93 us from `start`.
+macro down again. One conversion takes 74 to 93 us from `start` on the schematic, in the run
+of section 2.
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
@@ -82,6 +83,7 @@ fast_hot: ff, 1.32 V, 85 C) and the rows' fractions.
 | ramp_counts | 256 to 560 counts | 315 to 466 counts | three |
 | active_current | at most 6 uA | 4.23 uA | typical |
 | off_current | at most 50 nA | 28.2 nA | fast_hot |
+| ground_crossing_corners (project) | at least 125 ns | 3,765 to 4,160 ns, nominal | three |
 | branch_floor (project) | at least 200 nA | 241 to 261 nA | three |
 | ref_restart (project) | at most 25 us | 1.47 to 1.52 us | three |
 | range_ends (project) | within 1.5 LSB | -0.76 to +0.24 LSB at 4% and 96% | three |

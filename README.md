@@ -60,7 +60,7 @@ The cells and their sources are listed in the following table.
 ## 2. Results
 
 The table gives the figures of the run `signoff run signoff/sopra.toml` made by `.ci/run` on a
-clean clone on 2026-12-25, which took 998 s of wall time on 8 cores. Every figure comes from
+clean clone on 2026-12-25, which took 1,118 s of wall time on 8 cores. Every figure comes from
 the schematic, with the kit's wire loads on the internal nets and the controller in d_cosim
 under Icarus. A range spans the three corners (typical; slow_cold: ss, 1.08 V, -40 C;
 fast_hot: ff, 1.32 V, 85 C) and the rows' fractions.

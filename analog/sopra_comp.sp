@@ -11,7 +11,9 @@ XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against le
 
 * delayed enable for the output clamp
 * The first stage starts with d2 ahead of d1; the clamp holds out low until it settles.
-XMdlyp en_d  en_b  vdda  vdda  sg13_lv_pmos w=0.15u l=16u  $ weak pull-up: clamp released about 0.3 us after en
+* 16 um in all: two in series keeps each within the model's 10 um
+XMdlya dly_m en_b  vdda  vdda  sg13_lv_pmos w=0.15u l=8u  $ weak pull-up: clamp released about 0.3 us after en
+XMdlyb en_d  en_b  dly_m vdda  sg13_lv_pmos w=0.15u l=8u  $ weak pull-up, lower half
 XMdlyn en_d  en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ clamp back on at once in power-down
 XCdly  en_d  vss   cap_cmim w=8u l=8u  $ 96 fF sets the delay; a MIM cap has no gate leakage
 
@@ -46,6 +48,7 @@ XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ second stage off i
 XCwenb  en_b  vss cparasitic c=2f
 XCwens  en_s  vss cparasitic c=1f
 XCwend  en_d  vss cparasitic c=2f
+XCwdlym dly_m vss cparasitic c=1f
 XCwcss  cs_s  vss cparasitic c=1f
 XCwbias pbias vss cparasitic c=3f
 XCwtail tail  vss cparasitic c=3f

@@ -12,10 +12,4 @@ xms  top     en_b    vdda vdda sg13_lv_pmos w=2u l=0.13u      $ series switch, o
 xmf  top     vbe     upper upper sg13_lv_nmos w=8u l=8u       $ 200 nA at slow_cold, 64 um2 for matching
 xmu  upper   upper   vdiv vdiv  sg13_lv_nmos w=8u l=8u        $ same as follower
 xml  vdiv    vdiv    vss  vss   sg13_lv_nmos w=8u l=8u        $ same as follower
-
-* wire loads
-xcw1  vbe     vss cparasitic c=3f                                $ npn to follower
-xcw2  top     vss cparasitic c=2f                                $ short local net
-xcw3  upper   vss cparasitic c=2f                                $ short local net
-xcw4  vdiv    vss cparasitic c=3f                                $ to the first follower
 .ends sopra_divider

@@ -6,7 +6,9 @@
 * core loop (pdiode and pgate are one net, rsense and rgate too, split for loop tests)
 xmp1 pdiode  pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit, long L for matching
 xmn2 pdiode  ngate   rdrain  vss  sg13_lv_nmos w=20u  l=1u   ng=4    $ twice xmn1: VDS of MR is n*VT*ln2
-xmr  rdrain  rgate   vss     vss  sg13_lv_nmos w=2u   l=13u          $ MOS resistor, W/L sets about 270 nA
+* MR is 13 um in all: two in series keeps each within the model's 10 um
+xmra rdrain  rgate   rmid    vss  sg13_lv_nmos w=2.8u l=6.5u         $ MOS resistor, W sets the 250 nA floor at slow_cold
+xmrb rmid    rgate   vss     vss  sg13_lv_nmos w=2.8u l=6.5u         $ MOS resistor, lower half
 xmp2 ngate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
 xmn1 ngate   ngate   vss     vss  sg13_lv_nmos w=10u  l=1u   ng=2    $ weak inversion at 260 nA
 
@@ -14,7 +16,10 @@ xmn1 ngate   ngate   vss     vss  sg13_lv_nmos w=10u  l=1u   ng=2    $ weak inve
 xmp3 bgate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
 * MB is shorter and wider in W/L than MR: its higher VTH, with a steeper
 * slope, flattens the temperature slope of the current (size from a scan).
-xmb  bgate   bgate   vss     vss  sg13_lv_nmos w=0.7u l=2u           $ zero slope of the current
+xmba bgate   bgate   bmid1   vss  sg13_lv_nmos w=1.1u l=2u           $ four units, 2 x 2: MB's mismatch sets the spread of the current
+xmbb bmid1   bgate   vss     vss  sg13_lv_nmos w=1.1u l=2u           $ series half of xmba
+xmbc bgate   bgate   bmid2   vss  sg13_lv_nmos w=1.1u l=2u           $ parallel copy of xmba
+xmbd bmid2   bgate   vss     vss  sg13_lv_nmos w=1.1u l=2u           $ series half of xmbc
 
 * PTAT generator raising the gate of MR above VGS of MB
 xmp4 ptail   pgate   vdda    vdda sg13_lv_pmos w=8u   l=2u   ng=2    $ two mirror units for two sides
@@ -41,18 +46,4 @@ xmo2 casc2   sgate   sink2   vss  sg13_lv_nmos w=4u   l=4u           $ copy of x
 xms2 sink2   en      vss     vss  sg13_lv_nmos w=1u   l=0.13u        $ series switch, stacks the leakage
 xmz4 cgate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage
 xmz6 sgate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage
-
-* wire loads
-xcw1  ngate   vss cparasitic c=4f                                $ across the core
-xcw2  rdrain  vss cparasitic c=2f                                $ short local net
-xcw3  rgate   vss cparasitic c=3f                                $ generator to MR
-xcw4  bgate   vss cparasitic c=3f                                $ MB to generator
-xcw5  ptail   vss cparasitic c=2f                                $ short local net
-xcw6  pmirror vss cparasitic c=2f                                $ short local net
-xcw7  cgate   vss cparasitic c=3f                                $ along the sinks
-xcw8  sgate   vss cparasitic c=3f                                $ along the sinks
-xcw9  casc1   vss cparasitic c=1f                                $ short local net
-xcw10 casc2   vss cparasitic c=1f                                $ short local net
-xcw11 sink1   vss cparasitic c=1f                                $ short local net
-xcw12 sink2   vss cparasitic c=1f                                $ short local net
 .ends sopra_iref

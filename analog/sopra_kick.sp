@@ -25,13 +25,8 @@ xmfp fire    fire_b  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum inverter
 xmfn fire    fire_b  vss  vss  sg13_lv_nmos w=0.15u l=0.13u   $ minimum inverter
 
 * bounded sink on the core's PMOS gate line
-xmk  pgate   fire    vss  vss  sg13_lv_nmos w=0.3u  l=24u     $ long L: about 2 uA bound on the kick
-
-* wire loads
-xcw1  en_b    vss cparasitic c=2f                                $ short local net
-xcw2  timer   vss cparasitic c=2f                                $ short local net
-xcw3  armed   vss cparasitic c=2f                                $ short local net
-xcw4  fire_b  vss cparasitic c=2f                                $ short local net
-xcw5  fire    vss cparasitic c=2f                                $ to the kick device
-xcw6  stack   vss cparasitic c=1f                                $ inside the NAND
+* 24 um in all: three in series keeps each within the model's 10 um
+xmka pgate   fire    kick1 vss sg13_lv_nmos w=0.3u  l=8u      $ bounded sink, about 2 uA
+xmkb kick1   fire    kick2 vss sg13_lv_nmos w=0.3u  l=8u      $ bounded sink, middle
+xmkc kick2   fire    vss  vss  sg13_lv_nmos w=0.3u  l=8u      $ bounded sink, bottom
 .ends sopra_kick

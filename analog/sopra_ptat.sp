@@ -22,11 +22,4 @@ xc2  vref    vss     cap_cmim  w=36u l=36u                       $ vref decoupli
 * power down of the mirror gates
 xz1  mirror1 en_b    vss   vss   sg13_lv_nmos w=0.3u l=0.13u     $ pull-down, small leakage
 xz2  mirror2 en_b    vss   vss   sg13_lv_nmos w=0.3u l=0.13u     $ pull-down, small leakage
-
-* wire loads
-xcw1  tail1   vss cparasitic c=3f                                $ pair common source
-xcw2  mirror1 vss cparasitic c=2f                                $ short local net
-xcw3  step    vss cparasitic c=4f                                $ between the followers
-xcw4  tail2   vss cparasitic c=3f                                $ pair common source
-xcw5  mirror2 vss cparasitic c=2f                                $ short local net
 .ends sopra_ptat

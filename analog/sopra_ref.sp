@@ -24,11 +24,6 @@ xiref    vdda vss en en_b pgate pdiode rgate rsense ibias_ramp ibias_comp sopra_
 xkick    vdda vss en pgate sopra_kick
 xdivider vdda vss en_b pgate vdiv sopra_divider
 xptat    vdda vss en_b pgate vdiv step step_sense vref vref_sense sopra_ptat
-
-* wire loads
-xcw1  en_b    vss cparasitic c=3f                                $ to all power-down gates
-xcw2  pgate   vss cparasitic c=5f                                $ shared gate line, longest
-xcw3  vdiv    vss cparasitic c=2f                                $ divider to first follower
 .ends sopra_ref_core
 
 .subckt sopra_ref vdda vss en vref ibias_ramp ibias_comp

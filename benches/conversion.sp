@@ -32,15 +32,16 @@ Rvin    vin_source vin 10k                          $ sensor source impedance
 Vfraction fraction_node 0 {fraction}
 
 * macro
-Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in sel_ground_in sel_input_in sel_reference_in
-+ comp_out vref sopra_adc
+Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
++ sopra_adc
 
 * controller
-Ain [clk_pad_buf rst_pad start comp_out] [d_clk d_rst_n d_start d_comp] logic_in
+Ain [clk_pad_buf rst_pad start comp_out step0_out step1_out]
++ [d_clk d_rst_n d_start d_comp d_step0 d_step1] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
-Actrl [d_clk d_rst_n d_start d_comp]
-+ [d_en d_en_ramp d_ramp_reset d_sel_ground d_sel_input d_sel_reference
+Actrl [d_clk d_rst_n d_start d_comp d_step0 d_step1]
++ [d_en d_en_ramp d_ramp_reset d_listen
 +  d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_busy d_overflow
 +  d_n0_10 d_n0_9 d_n0_8 d_n0_7 d_n0_6 d_n0_5 d_n0_4 d_n0_3 d_n0_2 d_n0_1 d_n0_0
 +  d_n1_10 d_n1_9 d_n1_8 d_n1_7 d_n1_6 d_n1_5 d_n1_4 d_n1_3 d_n1_2 d_n1_1 d_n1_0
@@ -48,8 +49,7 @@ Actrl [d_clk d_rst_n d_start d_comp]
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sopra_ctrl.vvp"] delay=100p
 
 * controller outputs into the macro's buffers
-Aout [d_en d_en_ramp d_ramp_reset d_sel_ground d_sel_input d_sel_reference]
-+ [en_in en_ramp_in ramp_reset_in sel_ground_in sel_input_in sel_reference_in] logic_out
+Aout [d_en d_en_ramp d_ramp_reset d_listen] [en_in en_ramp_in ramp_reset_in listen_in] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * result bits as 0 / 1 V for the figures
@@ -108,7 +108,7 @@ let error_lsb = code - ideal
 
 * n1 against the nominal stamps of the typical corner at fraction 0.5
 let n0_nominal    = 68
-let range_nominal = 778
+let range_nominal = 749
 let raw_error_lsb = 256 * (n1 - n0_nominal) / range_nominal - ideal
 
 let reference_counts = (n2 - n0) / 2

@@ -63,7 +63,8 @@ meas tran vx2    find vdiff at=$&t_out2
 meas tran vheld  find v(vramp) at=24.9u
 meas tran vrefm  find v(vref) at=36u
 let cross_ns = (t_out1 - t_rel) * 1e9
-print cross_ns
+let ramp_counts = (t_out2 - t_out1) / 125n
+print cross_ns ramp_counts
 
 * static run: the ramp held in reset, inp swept at 0.1 mV/us across the trip
 let low   = vx1 - vheld - 6e-3

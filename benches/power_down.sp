@@ -11,26 +11,26 @@ Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 
 * controller levels as the controller leaves them: wake, ramp on, then off at 30 us
-Ven     en_source     0 PWL(0 0 2u 0 2.002u {vddd} 30u {vddd} 30.002u 0)
+* The ramp stays in reset and listen low, so the step register rests on ground.
+Ven     en_source      0 PWL(0 0 2u 0 2.002u {vddd} 30u {vddd} 30.002u 0)
 Venr    en_ramp_source 0 PWL(0 0 25u 0 25.002u {vddd} 30u {vddd} 30.002u 0)
-Vrst    reset_source  0 PWL(0 0 100n {vddd})
-Vsg     ground_source 0 PWL(0 0 2u 0 2.002u {vddd} 30u {vddd} 30.002u 0)
-Vlow    low_source    0 0
-Ren     en_source      en_in            1k  $ source impedances
-Renr    en_ramp_source en_ramp_in       1k
-Rrst    reset_source   ramp_reset_in    1k
-Rsg     ground_source  sel_ground_in    1k
-Rsi     low_source     sel_input_in     1k
-Rsr     low_source     sel_reference_in 1k
+Vrst    reset_source   0 PWL(0 0 100n {vddd})
+Vlow    low_source     0 0
+Ren     en_source      en_in          1k  $ source impedances
+Renr    en_ramp_source en_ramp_in     1k
+Rrst    reset_source   ramp_reset_in  1k
+Rlst    low_source     listen_in      1k
 
 * input at half the reference through 10 kOhm
 Evin    vin_source 0 vref 0 0.5
 Rvin    vin_source vin 10k                   $ sensor source impedance
 
-* macro, comparator output into a kit buffer as on the controller's input
-Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in sel_ground_in sel_input_in sel_reference_in
-+ comp_out vref sopra_adc
-Xload comp_load comp_out vddd 0 sg13g2_buf_1  $ the controller's input load
+* macro, outputs into kit buffers as on the controller's inputs
+Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
++ sopra_adc
+Xload  comp_load  comp_out  vddd 0 sg13g2_buf_1  $ the controller's input load
+Xload0 step0_load step0_out vddd 0 sg13g2_buf_1  $ the controller's input load
+Xload1 step1_load step1_out vddd 0 sg13g2_buf_1  $ the controller's input load
 
 .control
 save vdda#branch vref

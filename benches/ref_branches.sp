@@ -3,14 +3,18 @@ sopra_ref branch currents
 * ref_branches.sp  -  divider, weakest branch and supply current
 * ---------------------------------------------------------------------------
 
-* supplies: the bias loads have their own, so vdd feeds sopra_ref alone
+* Branch currents are probed by device name, which only the schematic keeps,
+* so the core here is sopra_ref_core from the schematic with its loops joined.
+.include ../analog/sopra_ref.sp
+
+* supplies: the bias loads have their own, so vdd feeds the core alone
 vdd   vdda 0 {vdd}
 vload vload 0 {vdd}
 ven   en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren   en_source en 1k
 
 * device under test
-xdut vdda 0 en vref ibias_ramp ibias_comp sopra_ref
+xdut vdda 0 en vref vref ibias_ramp ibias_comp pgate pgate rgate rgate step step sopra_ref_core
 
 * bias loads: diode-connected PMOS as at the ramp and comparator inputs
 xlramp ibias_ramp ibias_ramp vload vload sg13_lv_pmos w=2u l=4u
@@ -24,40 +28,41 @@ vtail tail_source 0 0.75
 xcw  mux_out 0 cparasitic c=5f
 
 .save v(vref) i(vdd)
-.save @n.xdut.xcore.xiref.xmp1.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmp2.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmp3.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmd1.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmd2.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmp5.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xiref.xmo1.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xiref.xmo2.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xdivider.xmp.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xdivider.xml.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xptat.xa1.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xptat.xb1.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xptat.xa2.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xptat.xb2.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmp1.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmp2.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmp3.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmd1.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmd2.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmp5.nsg13_lv_pmos[ids]
+.save @n.xdut.xiref.xmo1.nsg13_lv_nmos[ids]
+.save @n.xdut.xiref.xmo2.nsg13_lv_nmos[ids]
+.save @n.xdut.xdivider.xmp.nsg13_lv_pmos[ids]
+.save @n.xdut.xdivider.xml.nsg13_lv_nmos[ids]
+.save @n.xdut.xptat.xa1.nsg13_lv_pmos[ids]
+.save @n.xdut.xptat.xb1.nsg13_lv_pmos[ids]
+.save @n.xdut.xptat.xa2.nsg13_lv_pmos[ids]
+.save @n.xdut.xptat.xb2.nsg13_lv_pmos[ids]
 
-.tran 20n 15u
+* a 10 ns step limit: the npn13G2 stalls at start-up when cold
+.tran 20n 15u 0 10n
 
 .control
 run
 * branch currents at the end, in nA
-let core_left   = @n.xdut.xcore.xiref.xmp1.nsg13_lv_pmos[ids]*1e9
-let core_right  = @n.xdut.xcore.xiref.xmp2.nsg13_lv_pmos[ids]*1e9
-let bias        = @n.xdut.xcore.xiref.xmp3.nsg13_lv_pmos[ids]*1e9
-let raise_in    = @n.xdut.xcore.xiref.xmd1.nsg13_lv_pmos[ids]*1e9
-let raise_out   = @n.xdut.xcore.xiref.xmd2.nsg13_lv_pmos[ids]*1e9
-let sink_gate   = @n.xdut.xcore.xiref.xmp5.nsg13_lv_pmos[ids]*1e9
-let sink_ramp   = @n.xdut.xcore.xiref.xmo1.nsg13_lv_nmos[ids]*1e9
-let sink_comp   = @n.xdut.xcore.xiref.xmo2.nsg13_lv_nmos[ids]*1e9
-let npn         = @n.xdut.xcore.xdivider.xmp.nsg13_lv_pmos[ids]*1e9
-let divider     = @n.xdut.xcore.xdivider.xml.nsg13_lv_nmos[ids]*1e9
-let first_in    = @n.xdut.xcore.xptat.xa1.nsg13_lv_pmos[ids]*1e9
-let first_out   = @n.xdut.xcore.xptat.xb1.nsg13_lv_pmos[ids]*1e9
-let second_in   = @n.xdut.xcore.xptat.xa2.nsg13_lv_pmos[ids]*1e9
-let second_out  = @n.xdut.xcore.xptat.xb2.nsg13_lv_pmos[ids]*1e9
+let core_left   = @n.xdut.xiref.xmp1.nsg13_lv_pmos[ids]*1e9
+let core_right  = @n.xdut.xiref.xmp2.nsg13_lv_pmos[ids]*1e9
+let bias        = @n.xdut.xiref.xmp3.nsg13_lv_pmos[ids]*1e9
+let raise_in    = @n.xdut.xiref.xmd1.nsg13_lv_pmos[ids]*1e9
+let raise_out   = @n.xdut.xiref.xmd2.nsg13_lv_pmos[ids]*1e9
+let sink_gate   = @n.xdut.xiref.xmp5.nsg13_lv_pmos[ids]*1e9
+let sink_ramp   = @n.xdut.xiref.xmo1.nsg13_lv_nmos[ids]*1e9
+let sink_comp   = @n.xdut.xiref.xmo2.nsg13_lv_nmos[ids]*1e9
+let npn         = @n.xdut.xdivider.xmp.nsg13_lv_pmos[ids]*1e9
+let divider     = @n.xdut.xdivider.xml.nsg13_lv_nmos[ids]*1e9
+let first_in    = @n.xdut.xptat.xa1.nsg13_lv_pmos[ids]*1e9
+let first_out   = @n.xdut.xptat.xb1.nsg13_lv_pmos[ids]*1e9
+let second_in   = @n.xdut.xptat.xa2.nsg13_lv_pmos[ids]*1e9
+let second_out  = @n.xdut.xptat.xb2.nsg13_lv_pmos[ids]*1e9
 let branches = vector(14)
 let branches[0]  = core_left[length(core_left)-1]
 let branches[1]  = core_right[length(core_right)-1]
@@ -77,7 +82,7 @@ print branches
 let divider_na = branches[9]
 let min_branch_na = vecmin(branches)
 
-* settled supply current of sopra_ref
+* settled supply current of the core
 let idd = -i(vdd)
 meas tran supply avg idd from=13u to=15u
 let ref_supply_ua = supply*1e6

@@ -3,9 +3,14 @@ sopra_ref loop phase margins
 * ref_loops.sp  -  phase margin of each reference loop, Tian's method
 * ---------------------------------------------------------------------------
 
+* The opened copies are sopra_ref_core from the schematic, since the drawn
+* sopra_ref does not bring its loops out; xref is the cell as signed off.
+.include ../analog/sopra_ref.sp
+
 * supply and static enable
 vdd  vdda 0 {vdd}
-ven  en   0 {vdd}
+ven  en_source 0 {vdd}
+ren  en_source en 1k
 
 * closed reference, for the operating point of the copies
 xref   vdda 0 en vref ibr ibc sopra_ref

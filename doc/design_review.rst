@@ -10,7 +10,7 @@ SOPRA design review
 ===========
 
 The plan was read against the specification before any design work, by working concrete
-cases through it by hand from the kit's model cards. The table lists each fault that could be
+cases through it with figures worked from the kit's model cards, without simulation. The table lists each fault that could be
 shown, with its failing case, its severity, the fix taken and the test or run that covers it.
 
 .. list-table::
@@ -109,3 +109,119 @@ stays as a row of the project's own configuration at the three corners.
        off time on the schematic, outside CI). The controller also holds `en` low for at least 32 clocks (4 us) after
        each conversion and after reset.
      - ref_restart (ref_startup re-enabled exactly 4 us after power-down, three corners)
+
+3. Review of the first circuit
+==============================
+
+A reading of the first circuit against the kit's stated model ranges, its benches and its
+codes at the ends of the input range found four cases. Each is listed with its fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - MR (13 um), the kick's sink (24 um) and the comparator's delay PMOS (16 um) were longer
+       than the 10 um for which the kit states its lv MOS model, so their corner and mismatch
+       figures were extrapolations.
+     - Figures not trustworthy
+     - Each is a series stack of devices of at most 10 um. MR and MB were sized again for the
+       branch floor under mismatch (doc/failures.rst, sections 1.10 to 1.12).
+     - ref_startup, ref_tempco, ref_branches and ground_crossing at typical, then every row at
+       the three corners and the mismatch rows
+   * - 11
+     - The loop bench held ``en`` from an ideal DC source, where every other bench feeds it
+       through a source impedance.
+     - Bench fault
+     - ``en`` is fed through 1 kOhm.
+     - ref_loops
+   * - 12
+     - At 0.8% of the reference (ideal code 2.05) every corner read 0, and at 99% (ideal 253.4)
+       every corner read 255, on the schematic. About 3.5 clocks passed between a crossing and
+       the mux step, 2 to 3 LSB of ramp, and the previous stamp was copied for a level that had
+       already been passed. Codes 1, 2 and 254 could not be reached.
+     - Misses a stated requirement
+     - The comparator steps the mux itself through a step register in the macro (section 4).
+     - range_limits (0.8% and 99% at the three corners), range_ends, function_typical
+   * - 13
+     - This document and the failure notes said that figures were found "by hand", where they
+       were worked from the kit's model cards.
+     - Wording
+     - Restated as what was done.
+     - None needed
+
+4. Review of the asynchronous mux step
+======================================
+
+The change to the conversion sequence of finding 12 was read before it was built, against the
+specification and the changed design alone. The reading worked the ends of the input range,
+the three corners, the comparator's recovery after a step, the forced step, reset in mid-ramp
+and the synchronisers through by arithmetic, without simulation. It found six faults, all
+fixed in the sequence as built or covered by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The blind zone is the ramp's travel during the comparator's delay. At 315 counts and
+       180 ns it is 1.17 LSB, not the 0.7 to 1 LSB first stated, and code 1 is lost wherever the
+       delay exceeds 0.73 ns for each count of the ramp.
+     - Margin
+     - The delay is measured at every corner (ground_crossing prints it) and lies within that
+       bound with the counts measured.
+     - ground_crossing, ground_crossing_mismatch; range_limits at the three corners
+   * - 15
+     - Next to a level the comparator has not recovered from the step when the ramp crosses
+       the new level, so the stamp comes early. A linear model of the comparator gave up to
+       -1.62 LSB at 0.63% at 315 counts.
+     - Risk
+     - The ends are characterised at transistor level at each corner, and the model is to
+       carry the same behaviour.
+     - range_limits at 0.8% and 99% at the three corners
+   * - 16
+     - A rule of "still high since the step, never a fall" can hang: a short low pulse that the
+       synchroniser sees but the step register misses leaves the state unchanged with comp
+       high, and the ramp runs to overflow (code 255 for an input of code 1).
+     - Risk
+     - The copy and the forced step follow 16 clocks of synchronised comp high with the step
+       state unchanged, whatever came before.
+     - Controller bench, not built yet
+   * - 17
+     - Two steps inside one half period (00 to 11, or 01 to 10) were not in the step list, so
+       stamps of the previous conversion could be used.
+     - Risk
+     - The step state is decoded as a position from 0 to 3, every stamp passed over takes the
+       same stamp, stamps are cleared at each conversion, and a backward move ends with the
+       error flag.
+     - Controller bench, not built yet
+   * - 18
+     - The span in half periods (630 to 932) read against the limit of 256 to 560 counts would
+       fail.
+     - Risk
+     - One count is one 125 ns clock; the bench prints (n2 - n0) / 2.
+     - ramp_counts at the three corners
+   * - 19
+     - A dead reference with a 0 V input gives n2 = n1 = n0 and a division of zero by zero,
+       with a plausible code and no flag.
+     - Margin
+     - A span under 512 half periods ends with the error flag (``overflow``) and code 255.
+     - Controller bench, not built yet
+
+Checked without a fault: the Johnson sequence and its decode, break-before-make, release and
+the end of the ramp, the forced step against a real edge, metastability of the step
+synchronisers, the overflow margin, reset in mid-ramp, the codes at 0%, 0.4%, 1.2%, 50%, 98%,
+99.7%, 100% and 110%, the time from start to valid (92 us at 466 counts, 109 us at the
+specification's 560 counts) and the error budget at 90% (0.91 LSB of quantisation and
+rounding at the fewest counts).

@@ -6,7 +6,8 @@
 SOPRA design failures
 ======================
 
-Each failure below was met in simulation of the schematic while the first circuit was built.
+Each failure below was met in simulation of the schematic while the first circuit was built,
+or while its corners and mismatch were closed.
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -29,7 +30,8 @@ equal finger widths and ``ng``, since the NMOS current also grows faster than W.
 -----------------------------------------
 With the bias transistor MB equal in size to the MOS resistor MR, the current rose 24% from
 -40 to 85 C. MB is now 0.7 um / 2 um against 2 um / 13 um for MR, chosen by a scan, and the
-sink current moves by less than 1% over temperature at typical.
+sink current moves by less than 1% over temperature at typical. MR and MB were sized again
+when MR became a series stack (sections 1.11 and 1.12).
 
 1.4 Power-down leakage of the bias sinks
 ----------------------------------------
@@ -44,9 +46,9 @@ from their drain voltage. The sinks are now cascoded and give 275 nA at typical.
 
 1.6 Start-up kick too strong
 ----------------------------
-The long-L kick device, estimated by hand at 2 uA, carried 5 uA, and over a 1 us pulse the
+The long-L kick device, estimated at 2 uA from the kit's model cards, carried 5 uA, and over a 1 us pulse the
 whole reference followed it to about 71 uA (about 60 pC per start). The device is now 24 um
-long (2.0 uA) and the one-shot lasts 0.17 to 0.32 us. The charge per start is still 6 to 8 pC
+long in all, as three devices of 8 um in series (section 1.10), for 2.0 uA, and the one-shot lasts 0.17 to 0.32 us. The charge per start is still 6 to 8 pC
 against the 2 pC of the budget, about 0.09 uA averaged over a conversion.
 
 1.7 Settling measured on a reference that never started
@@ -67,6 +69,39 @@ that the current budget allows.
 vref settles at 371 to 376 mV instead of about 362 mV. The follower at the top of the
 divider sees the largest drain voltage and needs a smaller VGS, so the divider's output lies
 a little above VBE/3. The ramp is sized for the measured vref.
+
+1.10 Devices beyond the model's range
+-------------------------------------
+MR (13 um), the kick's sink (24 um) and the comparator's delay PMOS (16 um) were longer than
+the 10 um for which the kit states its lv MOS model, so their corner and mismatch figures
+were extrapolations. Each is now a series stack of devices of at most 10 um. Split into two
+halves of 6.5 um, MR carried 17% less current, and the smallest branch fell to 209 nA at
+typical and 189 nA at slow_cold (ref_branches on the schematic), below the 200 nA floor.
+
+1.11 Current against temperature coefficient
+--------------------------------------------
+A scan of MR's width and MB's width (ref_branches and ref_tempco at the three corners on the
+schematic) showed that every gain in branch current costs temperature coefficient, because the
+PTAT followers move toward moderate inversion. MR at 2.6 um wide and 6.5 um per half gave
+225 nA at slow_cold with tc_ref of 61, 33 and 30 ppm/C at slow_cold, typical and fast_hot.
+MR at 3.0 um gave 248 nA but 80 ppm/C at slow_cold.
+
+1.12 Branch floor under mismatch
+--------------------------------
+With 30 mismatch samples at slow_cold the smallest branch ranged from 179 to 255 nA, and two
+samples fell below 200 nA (ref_branches on the schematic). The whole current moved together,
+so the spread came from the core loop. Larger xmn1 and xmn2 (four times the area) and larger
+xmp1 and xmp2 left the relative spread at about 20%, and a longer MB changed the current
+level instead. MB, at 1.1 um by 2 um, was the smallest device of the loop and set MR's gate.
+It is now four such devices, two in series by two in parallel, which keeps its VGS and halves
+its VT spread. With MR at 2.8 um the 30 samples range from 214 to 262 nA at slow_cold, the
+nominal floor is 250 nA, and tc_ref is 75, 40 and 37 ppm/C at the three corners.
+
+1.13 Time step at start-up under mismatch
+-----------------------------------------
+One mismatch sample of ref_branches at slow_cold stopped with 'timestep too small' in the
+npn13G2 just after enable. A 10 ns limit on the time step of that bench's transient carries
+it through.
 
 2. Ramp, comparator and mux
 ===========================
@@ -121,3 +156,10 @@ first-stage output charged before the mirror's diode node. A delayed enable (a w
 into 96 fF of cap_cmim) now holds the output low for about 0.3 us. MOS capacitors failed in
 that place, with too little capacitance below threshold and 4 nA of gate leakage in
 power-down.
+
+2.9 Ramp too fast after the reference was resized
+-------------------------------------------------
+The larger reference current of section 1.12 reached the ramp through its bias sink, and the
+ramp spanned the reference in 258 counts at fast_hot, 327 at typical and 417 at slow_cold
+(ground_crossing on the schematic), close to the lower limit of 256. The ramp's input diode
+is now 8.6 um wide instead of 7.4 um, which gives 296, 375 and 479 counts.

@@ -8,12 +8,12 @@ module sopra_ctrl (
     input  logic        rst_n,
     input  logic        start,
     input  logic        comp,
+    input  logic        step0,
+    input  logic        step1,
     output logic        en,
     output logic        en_ramp,
     output logic        ramp_reset,
-    output logic        sel_ground,
-    output logic        sel_input,
-    output logic        sel_reference,
+    output logic        listen,
     output logic [7:0]  code,
     output logic        valid,
     output logic        busy,
@@ -27,10 +27,11 @@ module sopra_ctrl (
     localparam int unsigned WAKE_CLOCKS     = 200;
     localparam int unsigned RAMP_ON_CLOCKS  = 16;
     localparam int unsigned OFF_CLOCKS      = 32;
-    localparam int unsigned BLANK_CLOCKS    = 4;
     localparam int unsigned HOLD_CLOCKS     = 16;
+    localparam int unsigned FORCE_CLOCKS    = 5;
     localparam int unsigned QUOTIENT_BITS   = 9;
     localparam logic [10:0] OVERFLOW_HALVES = 11'd1400;
+    localparam logic [10:0] SPAN_HALVES     = 11'd512;
 
     typedef enum logic [2:0] {
         OFF,
@@ -40,65 +41,80 @@ module sopra_ctrl (
         DONE
     } state_t;
 
-    // Crossing being stamped
-    typedef enum logic [1:0] {
-        GROUND,
-        INPUT,
-        REFERENCE
-    } step_t;
+    // Step register position: 00 ground, 01 input, 11 reference, 10 past it
+    function automatic logic [1:0] position(input logic q1, input logic q0);
+        case ({q1, q0})
+            2'b00:   position = 2'd0;
+            2'b01:   position = 2'd1;
+            2'b11:   position = 2'd2;
+            default: position = 2'd3;
+        endcase
+    endfunction
 
     state_t      state;
-    step_t       step;
     logic [7:0]  wake_count;
     logic [5:0]  off_count;
     logic [10:0] halves;
-    logic        dead;
-    logic [2:0]  blank_count;
+    logic [1:0]  position_seen;
     logic [4:0]  hold_count;
-    logic        armed;
+    logic [2:0]  force_count;
+    logic [2:0]  copied;
     logic [10:0] remainder;
     logic [8:0]  quotient;
     logic [3:0]  bit_count;
 
-    // Comparator synchroniser, two flops on each clock edge
-    logic comp_rise_1, comp_rise_2;
-    logic comp_fall_1, comp_fall_2;
+    // Synchroniser of comp, step0 and step1, two flops on each clock edge
+    logic [2:0] inputs;
+    logic [2:0] rise_1, rise_2;
+    logic [2:0] fall_1, fall_2;
+    assign inputs = {step1, step0, comp};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            comp_rise_1 <= 1'b0;
-            comp_rise_2 <= 1'b0;
+            rise_1 <= '0;
+            rise_2 <= '0;
         end else begin
-            comp_rise_1 <= comp;
-            comp_rise_2 <= comp_rise_1;
+            rise_1 <= inputs;
+            rise_2 <= rise_1;
         end
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            comp_fall_1 <= 1'b0;
-            comp_fall_2 <= 1'b0;
+            fall_1 <= '0;
+            fall_2 <= '0;
         end else begin
-            comp_fall_1 <= comp;
-            comp_fall_2 <= comp_fall_1;
+            fall_1 <= inputs;
+            fall_2 <= fall_1;
         end
     end
 
     // Each rising edge sees two new samples, half a period apart:
-    // sample_early two periods back, sample_late one and a half.
-    logic sample_early, sample_late;
-    assign sample_early = comp_rise_2;
-    assign sample_late  = comp_fall_2;
+    // the early one two periods back, the late one one and a half.
+    logic [1:0] position_early, position_late;
+    logic       comp_early, comp_late;
+    assign position_early = position(rise_2[2], rise_2[1]);
+    assign position_late  = position(fall_2[2], fall_2[1]);
+    assign comp_early     = rise_2[0];
+    assign comp_late      = fall_2[0];
 
-    // A crossing is the first high sample after a low one; stamps carry the
-    // synchroniser's fixed latency of four half periods, which cancels in the code.
-    logic        rise_early, rise_late, crossing, still_high;
-    logic [10:0] stamp;
-    assign rise_early = armed && sample_early;
-    assign rise_late  = (armed || !sample_early) && sample_late;
-    assign crossing   = rise_early || rise_late;
-    assign still_high = !armed && sample_early && sample_late;
-    assign stamp      = rise_early ? halves : halves + 11'd1;
+    // A step is stamped at the first sample that shows it; a stamp passed over
+    // within one sample gets the same value. The fixed latency of the register
+    // and the synchroniser cancels in the code.
+    logic       backward, reached_end, unmoved, still_high;
+    logic [2:0] passed_early, passed_late;
+    assign backward    = position_early < position_seen || position_late < position_early;
+    assign reached_end = position_late == 2'd3;
+    assign unmoved     = position_early == position_seen && position_late == position_seen;
+    assign still_high  = comp_early && comp_late && unmoved
+                         && (position_seen == 2'd1 || position_seen == 2'd2);
+
+    always_comb begin
+        for (int i = 0; i < 3; i++) begin
+            passed_early[i] = position_seen <= 2'(i) && 2'(i) < position_early;
+            passed_late[i]  = position_early <= 2'(i) && 2'(i) < position_late;
+        end
+    end
 
     // Start is edge-triggered: a rising edge while idle requests one conversion
     logic start_1, start_2, start_3, request;
@@ -125,14 +141,13 @@ module sopra_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= OFF;
-            step          <= GROUND;
             wake_count    <= '0;
             off_count     <= '0;
             halves        <= '0;
-            dead          <= 1'b0;
-            blank_count   <= '0;
+            position_seen <= '0;
             hold_count    <= '0;
-            armed         <= 1'b0;
+            force_count   <= '0;
+            copied        <= '0;
             remainder     <= '0;
             quotient      <= '0;
             bit_count     <= '0;
@@ -140,9 +155,7 @@ module sopra_ctrl (
             en            <= 1'b0;
             en_ramp       <= 1'b0;
             ramp_reset    <= 1'b1;
-            sel_ground    <= 1'b0;
-            sel_input     <= 1'b0;
-            sel_reference <= 1'b0;
+            listen        <= 1'b0;
             code          <= '0;
             valid         <= 1'b0;
             busy          <= 1'b0;
@@ -164,7 +177,6 @@ module sopra_ctrl (
                         request    <= 1'b0;
                         wake_count <= '0;
                         en         <= 1'b1;
-                        sel_ground <= 1'b1;
                         valid      <= 1'b0;
                         overflow   <= 1'b0;
                         busy       <= 1'b1;
@@ -181,77 +193,81 @@ module sopra_ctrl (
                     if (wake_count == 8'(WAKE_CLOCKS - RAMP_ON_CLOCKS - 1))
                         en_ramp <= 1'b1;
                     if (wake_count == 8'(WAKE_CLOCKS - 1)) begin
-                        state       <= RAMP;
-                        ramp_reset  <= 1'b0;
-                        step        <= GROUND;
-                        halves      <= '0;
-                        dead        <= 1'b0;
-                        blank_count <= '0;
-                        hold_count  <= '0;
-                        armed       <= 1'b0;
+                        state         <= RAMP;
+                        ramp_reset    <= 1'b0;
+                        listen        <= 1'b1;
+                        halves        <= '0;
+                        position_seen <= '0;
+                        hold_count    <= '0;
+                        force_count   <= '0;
+                        copied        <= '0;
                     end
                 end
 
-                // Three stamps on one ramp
+                // Three stamps on one ramp, stepped by the comparator
                 RAMP: begin
-                    halves <= halves + 11'd2;
+                    halves        <= halves + 11'd2;
+                    position_seen <= position_late;
+                    listen        <= 1'b1;
 
-                    if (halves >= OVERFLOW_HALVES) begin
-                        // No reference crossing: full scale, flagged
-                        state         <= DONE;
-                        code          <= 8'd255;
-                        overflow      <= 1'b1;
-                        valid         <= 1'b1;
-                        busy          <= 1'b0;
-                        off_count     <= '0;
-                        en            <= 1'b0;
-                        en_ramp       <= 1'b0;
-                        ramp_reset    <= 1'b1;
-                        sel_ground    <= 1'b0;
-                        sel_input     <= 1'b0;
-                        sel_reference <= 1'b0;
-                    end else if (dead) begin
-                        // Break-before-make over, next level on the mux
-                        dead          <= 1'b0;
-                        sel_input     <= (step == INPUT);
-                        sel_reference <= (step == REFERENCE);
-                        blank_count   <= 3'(BLANK_CLOCKS - 1);
-                        hold_count    <= '0;
-                        armed         <= 1'b0;
-                    end else if (blank_count != '0) begin
-                        // Two clocks of blanking after the mux step; the count also
-                        // covers the synchroniser's two clocks of latency
-                        blank_count <= blank_count - 3'd1;
-                    end else if (crossing || (step != GROUND && still_high
-                                              && hold_count == 5'(HOLD_CLOCKS - 1))) begin
-                        // Stamp, or copy the previous stamp once the comparator
-                        // has stayed high for the whole hold time
-                        case (step)
-                            GROUND:    count0 <= stamp;
-                            INPUT:     count1 <= crossing ? stamp : count0;
-                            default:   count2 <= crossing ? stamp : count1;
-                        endcase
-                        sel_ground <= 1'b0;
-                        sel_input  <= 1'b0;
-                        if (step == REFERENCE) begin
-                            state         <= DIVIDE;
-                            sel_reference <= 1'b0;
-                            en            <= 1'b0;
-                            en_ramp       <= 1'b0;
-                            ramp_reset    <= 1'b1;
-                            bit_count     <= '0;
-                            quotient      <= '0;
-                        end else begin
-                            if (step == GROUND)
-                                step <= INPUT;
-                            else
-                                step <= REFERENCE;
-                            dead <= 1'b1;
+                    // Stamps
+                    for (int i = 0; i < 3; i++) begin
+                        if ((passed_early[i] || passed_late[i]) && !copied[i]) begin
+                            case (i)
+                                0:       count0 <= passed_early[i] ? halves : halves + 11'd1;
+                                1:       count1 <= passed_early[i] ? halves : halves + 11'd1;
+                                default: count2 <= passed_early[i] ? halves : halves + 11'd1;
+                            endcase
                         end
+                    end
+
+                    // Window of a forced step; a later step is a crossing again
+                    if (force_count != '0)
+                        force_count <= force_count - 3'd1;
+                    if (force_count == 3'd1 || !unmoved)
+                        copied <= '0;
+
+                    // Still high: the ramp had passed the new level when the mux
+                    // reached it. Copy the previous stamp and force the next step
+                    // with one clock of listen low.
+                    if (!still_high) begin
+                        hold_count <= '0;
+                    end else if (hold_count != 5'(HOLD_CLOCKS - 1)) begin
+                        hold_count <= hold_count + 5'd1;
                     end else begin
-                        armed <= armed || !sample_early || !sample_late;
-                        if (step != GROUND && still_high)
-                            hold_count <= hold_count + 5'd1;
+                        hold_count  <= '0;
+                        listen      <= 1'b0;
+                        force_count <= 3'(FORCE_CLOCKS);
+                        if (position_seen == 2'd1) begin
+                            count1    <= count0;
+                            copied[1] <= 1'b1;
+                        end else begin
+                            count2    <= count1;
+                            copied[2] <= 1'b1;
+                        end
+                    end
+
+                    if (backward || halves >= OVERFLOW_HALVES) begin
+                        // Step register out of sequence, or no reference crossing:
+                        // full scale, flagged
+                        state      <= DONE;
+                        code       <= 8'd255;
+                        overflow   <= 1'b1;
+                        valid      <= 1'b1;
+                        busy       <= 1'b0;
+                        off_count  <= '0;
+                        en         <= 1'b0;
+                        en_ramp    <= 1'b0;
+                        ramp_reset <= 1'b1;
+                        listen     <= 1'b0;
+                    end else if (reached_end) begin
+                        state      <= DIVIDE;
+                        en         <= 1'b0;
+                        en_ramp    <= 1'b0;
+                        ramp_reset <= 1'b1;
+                        listen     <= 1'b0;
+                        bit_count  <= '0;
+                        quotient   <= '0;
                     end
                 end
 
@@ -269,11 +285,16 @@ module sopra_ctrl (
                             quotient  <= {quotient[7:0], 1'b0};
                         end
                     end else begin
-                        // Round half up, clip at full scale
-                        if (numerator >= denominator || quotient >= 9'd511)
+                        // A span under the specification's 256 counts means a dead
+                        // reference: flagged. Otherwise round half up, clip at full scale.
+                        if (denominator < SPAN_HALVES) begin
+                            code     <= 8'd255;
+                            overflow <= 1'b1;
+                        end else if (numerator >= denominator || quotient >= 9'd511) begin
                             code <= 8'd255;
-                        else
+                        end else begin
                             code <= 8'((quotient + 9'd1) >> 1);
+                        end
                         state     <= DONE;
                         valid     <= 1'b1;
                         busy      <= 1'b0;

@@ -60,12 +60,13 @@ crossings: ctrl layout
 	done
 	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings_table.rst
 
-# whole conversion with 10 fixed seeds at typical, outside CI
+# whole conversion with 10 fixed seeds at typical, outside CI; one fraction
+# at a time, since a starved conversion passes signoff's 30 minutes
 mismatch: ctrl layout
 	@for fraction in 0.1 0.9; do \
 	    $(SIGNOFF) sim $(CONFIG) conversion --corner typical --at fraction=$$fraction --samples 10 \
-	        --out build/mismatch/fraction_$$fraction > build/mismatch_$$fraction.log 2>&1 & \
-	done; wait
+	        --out build/mismatch/fraction_$$fraction > build/mismatch_$$fraction.log 2>&1; \
+	done
 	$(PYTHON) scripts/mismatch_table.py build/mismatch > doc/mismatch_table.rst
 
 # datasheet plots: reference start-up, drawn reference

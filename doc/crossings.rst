@@ -63,6 +63,23 @@ each of them, outside CI. The crossings are defined in ``sweeps/crossings.toml``
 2. Results
 ==========
 
-RESULTS_TEXT
+The figures below were made on 2026-12-25 by the ``signoff sim`` commands of ``make
+crossings``, one run of each bench at each corner. The reference is its extraction from the
+drawn layout, except in ref_branches and ref_loops, which probe and open the schematic of the
+reference core because the flat extraction keeps neither device names nor the loops' break
+points. The ramp, comparator and mux are schematics with estimated wire loads, and power_down
+runs the whole macro. The columns are, in order, ref_startup (settling from enable and vref),
+ref_tempco (box method over -40 to 85 C at the corner's process and supply), ref_branches
+(the least branch and the divider), ref_loops (the three loops), ground_crossing (release to
+the ground crossing, the comparator's offset and delay at ground, and the ramp's span in
+clocks) and power_down.
+
+No block stopped working and no figure missed the limit of its row at any crossing. The
+temperature coefficient is largest with fast MOS and slow passives at -40 C (96 ppm/C against
+150), the least branch is the divider at slow_cold (250 nA against 200), and the ramp spans
+328 to 478 counts against 256 to 560. The comparator's delay stays between 119 and 151 ns, so
+the blind zone of the mux step stays under 0.9 LSB. The largest powered-down current is
+25 nA, fast and hot at 1.08 V. The timestep stalls of the npn13G2 at -40 C, met in a first
+pass of these runs, are in doc/failures.rst (section 1.13).
 
 .. include:: crossings_table.rst

@@ -180,7 +180,11 @@ fixed in the sequence as built or covered by a run.
        delay exceeds 0.73 ns for each count of the ramp.
      - Margin
      - The delay is measured at every corner (ground_crossing prints it) and lies within that
-       bound with the counts measured.
+       bound with the counts measured. The comparator's recovery widens the zone further
+       (finding 15), so code 1 was sought by conversions at fast_hot, the fewest counts: 0.4%
+       and 0.55% read 0, 0.62% reads 1 and 0.8% reads 2; 99.2% reads 254. At typical and
+       slow_cold 0.55% reads 1. These are single signoff sim runs of the conversion bench,
+       outside CI.
      - ground_crossing, ground_crossing_mismatch; range_limits at the three corners
    * - 15
      - Next to a level the comparator has not recovered from the step when the ramp crosses

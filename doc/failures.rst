@@ -100,8 +100,9 @@ nominal floor is 250 nA, and tc_ref is 75, 40 and 37 ppm/C at the three corners.
 1.13 Time step at start-up under mismatch
 -----------------------------------------
 One mismatch sample of ref_branches at slow_cold stopped with 'timestep too small' in the
-npn13G2 just after enable. A 10 ns limit on the time step of that bench's transient carries
-it through.
+npn13G2 just after enable, and so did ref_startup at slow_cold and ref_tempco at the -40 C
+crossings once the reference had lost its wire loads. A 10 ns limit on the time step of the
+three benches' transients carries them through.
 
 2. Ramp, comparator and mux
 ===========================

@@ -37,7 +37,7 @@ def main():
     axes[2].set_xlabel("time (us), enable rises at 2 us")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("sopra_ref start-up: ref_startup bench, typical corner, schematic")
+    figure.suptitle("sopra_ref start-up: ref_startup bench, typical corner, extracted layout")
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=90)
 

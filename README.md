@@ -72,43 +72,59 @@ upper NMOS sit in isolated p-wells. The picture below is made by `make plots` wi
 
 ## 2. Results
 
-The table gives the figures of the run `signoff run signoff/sopra.toml` made by `.ci/run` on a
-clean clone on 2026-12-25, which took 1,118 s of wall time on 8 cores. Every figure comes from
-the schematic, with the kit's wire loads on the internal nets and the controller in d_cosim
-under Icarus. A range spans the three corners (typical; slow_cold: ss, 1.08 V, -40 C;
-fast_hot: ff, 1.32 V, 85 C) and the rows' fractions.
+The table gives the figures of the runs `signoff run signoff/sopra.toml` and
+`signoff run signoff/sopra_ref.toml` made by `.ci/run` on a clean clone on 2026-12-25, which
+took 2,039 s of wall time on 8 cores. In every bench of `sopra.toml` the reference is the
+extraction of its drawn layout, and the ramp, the comparator, the mux and the step register
+are schematics with the kit's wire loads; the controller runs in d_cosim under Icarus. Two
+benches read the reference's schematic instead, because they probe its devices by name or
+open its inner loops: `ref_loops` and `ref_branches`. The netlist column says which was
+simulated. A range spans the three corners (typical; slow_cold: ss, 1.08 V, -40 C; fast_hot:
+ff, 1.32 V, 85 C) and the rows' fractions or samples.
 
-| Row | Limit | Result | Corners |
-|---|---|---|---|
-| tc_ref | at most 150 ppm/C | 8.0 to 44.0 ppm/C | three |
-| tc_ref_typical (stretch) | at most 60 ppm/C | 18.0 ppm/C | typical |
-| sigma_ref | at most 6 mV | 3.05 mV, 30 samples | typical |
-| ref_startup | at most 25 us | 1.45 to 1.51 us | three |
-| ref_loops | at least 45 deg | 83.4 to 104.6 deg, three loops | three |
-| ground_crossing | at least 125 ns | 3,326 ns, least of 30 samples | typical |
-| function_typical | within 1.5 LSB | 0 LSB at 0% and 110% | typical |
-| function | one valid code | 1 | three |
-| first_code | at most 120 us | 73.7 to 93.0 us | three |
-| error_90 | within 1.5 LSB | -0.4 LSB | three |
-| error_10 | within 1.5 LSB | +0.4 LSB | typical |
-| error_50 | within 1.5 LSB | 0 LSB | typical |
-| raw_error_90 (printed) | none | -45.5 to +45.7 LSB | three |
-| ramp_counts | 256 to 560 counts | 315 to 466 counts | three |
-| active_current | at most 6 uA | 4.23 uA | typical |
-| off_current | at most 50 nA | 28.2 nA | fast_hot |
-| ground_crossing_corners (project) | at least 125 ns | 3,765 to 4,160 ns, nominal | three |
-| branch_floor (project) | at least 200 nA | 241 to 261 nA | three |
-| ref_restart (project) | at most 25 us | 1.47 to 1.52 us | three |
-| range_ends (project) | within 1.5 LSB | -0.76 to +0.24 LSB at 4% and 96% | three |
-| verilator_conversion, model_agreement, model_inl, controller_bench, controller_reset, flow_slack, flow_violations | as specified | not measured, benches not built yet | |
+| Row | Limit | Result | Corners | Netlist |
+|---|---|---|---|---|
+| tc_ref | at most 150 ppm/C | 43.5 to 78.6 ppm/C | three | extracted |
+| tc_ref_typical (stretch) | at most 60 ppm/C | 43.5 ppm/C | typical | extracted |
+| sigma_ref | at most 6 mV | 3.12 mV, 30 samples | typical | extracted |
+| ref_startup | at most 25 us | 1.78 to 1.84 us | three | extracted |
+| ref_loops | at least 45 deg | 82.7 to 107.8 deg, three loops | three | schematic |
+| ground_crossing | at least 125 ns | 3,345 ns, least of 30 samples | typical | extracted reference |
+| function_typical | within 1.5 LSB | 0 LSB at 0% and 110% | typical | extracted reference |
+| function | one valid code | 1 | three | extracted reference |
+| first_code | at most 120 us | 71.1 to 94.7 us | three | extracted reference |
+| error_90 | within 1.5 LSB | -0.4 LSB | three | extracted reference |
+| error_10 | within 1.5 LSB | +0.4 LSB | typical | extracted reference |
+| error_50 | within 1.5 LSB | 0 LSB | typical | extracted reference |
+| raw_error_90 (printed) | none | -51.6 to +65.2 LSB | three | extracted reference |
+| ramp_counts | 256 to 560 counts | 294.5 to 478 counts | three | extracted reference |
+| active_current | at most 6 uA | 5.00 uA | typical | extracted reference |
+| off_current | at most 50 nA | 28.0 nA | fast_hot | extracted reference |
+| branch_floor (project) | at least 200 nA | 250 to 332 nA | three | schematic |
+| branch_floor_mismatch (project) | at least 200 nA | 214 nA, least of 30 samples | slow_cold | schematic |
+| ref_restart (project) | at most 25 us | 1.78 to 1.84 us | three | extracted |
+| tc_ref_mismatch (project) | at most 150 ppm/C | 27.0 to 77.5 ppm/C, 30 samples | typical | extracted |
+| ground_crossing_corners (project) | at least 125 ns | 3,647 to 4,367 ns, nominal | three | extracted reference |
+| ground_crossing_mismatch (project) | at least 125 ns | 3,106 ns, least of 30 samples each | slow_cold, fast_hot | extracted reference |
+| range_ends (project) | within 1.5 LSB | -0.24 to +0.24 LSB at 4% and 96% | three | extracted reference |
+| range_limits (project) | within 1.5 LSB | -0.44 to +0.56 LSB at 0.8% and 99% | three | extracted reference |
+| latchup_ties (project) | no violation | 0 | once | drawn GDS |
+| wide_metal_spacing (project) | no violation | 0 | once | drawn GDS |
+| verilator_conversion, model_agreement, model_inl, controller_bench, controller_reset, flow_slack, flow_violations | as specified | not measured, benches not built yet | | |
+
+On `sopra_ref.toml` the drawn reference has no DRC error, its LVS matches the schematic, and
+its temperature coefficient on the extraction is 43.5 to 78.6 ppm/C over the three corners
+(at most 150 ppm/C). The planted faults of both configurations are caught: the kick's gate
+tied to ground fails `ref_startup`, and the dropped via in a PTAT pair fails LVS.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints. The main ones are the model, the Verilator build, the controller's own bench
-and flow, and the drawn reference, so tc_ref and sigma_ref are still schematic figures.
+which CI prints. They are the real-number model, the Verilator build, the controller's own
+bench, its reset test and flow, their two faults and the datasheet.
 
 The reference's start-up from enable at the typical corner is shown below (vref, the kick
 device's gate and the supply current). The plot is generated by `make plots` with
-`scripts/plot_startup.py` from the ref_startup bench on the schematic.
+`scripts/plot_startup.py` from the ref_startup bench on the extracted reference, run by
+`signoff sim` on 2026-12-25.
 
 ![Reference start-up](doc/ref_startup.png)
 

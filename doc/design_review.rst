@@ -184,7 +184,8 @@ fixed in the sequence as built or covered by a run.
        (finding 15), so code 1 was sought by conversions at fast_hot, the fewest counts: 0.4%
        and 0.55% read 0, 0.62% reads 1 and 0.8% reads 2; 99.2% reads 254. At typical and
        slow_cold 0.55% reads 1. These are single signoff sim runs of the conversion bench,
-       outside CI.
+       outside CI. The three runs that read 1 were made again on 2026-12-25 with the reference
+       extracted from its layout and gave code 1 again (errors -0.59, -0.41 and -0.41 LSB).
      - ground_crossing, ground_crossing_mismatch; range_limits at the three corners
    * - 15
      - Next to a level the comparator has not recovered from the step when the ramp crosses

@@ -1,0 +1,67 @@
+SOPRA model blocks: step register and mux delays
+* ---------------------------------------------------------------------------
+* step.sp  -  comparator edge to mux step, mux step to comparator fall
+* ---------------------------------------------------------------------------
+
+* supplies, powered up in 100 ns
+* The step register's flops leave the operating point unsolved at -40 C, so
+* the run starts from 0 V (uic) and ramps up, as the conversion bench does.
+Vdda vdda 0 PWL(0 0 100n {vdd})
+Vddd vddd 0 PWL(0 0 100n {vddd})
+
+* logic inputs: 2 ns edges through 1 kOhm into kit buffers on vddd
+Ven     en_source     0 PWL(0 0 1u 0 1.002u {vddd})
+Venr    enr_source    0 PWL(0 0 23u 0 23.002u {vddd})
+Vrst    rst_source    0 PWL(0 {vddd} 25u {vddd} 25.002u 0)
+Vlst    lst_source    0 PWL(0 0 25u 0 25.002u {vddd})
+Ren     en_source     en_pad     1k
+Renr    enr_source    enr_pad    1k
+Rrst    rst_source    rst_pad    1k
+Rlst    lst_source    lst_pad    1k
+Xbufen  en            en_pad     vddd 0 sg13g2_buf_1
+Xbufenr en_ramp       enr_pad    vddd 0 sg13g2_buf_1
+Xbufrst ramp_reset    rst_pad    vddd 0 sg13g2_buf_1
+Xbuflst listen        lst_pad    vddd 0 sg13g2_buf_1
+
+* input at half the reference through 10 kOhm
+Evin    vin_source 0 vref 0 0.5
+Rvin    vin_source vin 10k
+
+* cells, wired as in the macro
+Xref   vdda 0 en vref ibias_ramp ibias_comp                             sopra_ref
+Xramp  vdda 0 en_ramp ramp_reset ibias_ramp vramp                       sopra_ramp
+Xmux   vdda 0 sel_ground sel_input sel_reference 0 vin vref vmux        sopra_mux
+Xcomp  vdda 0 en_ramp ibias_comp vramp vmux comp                        sopra_comp
+Xbufs  comp_step comp vddd 0 sg13g2_buf_1
+Xbufo  comp_out  comp vddd 0 sg13g2_buf_1
+Xstep  vddd 0 comp_step listen ramp_reset sel_ground sel_input sel_reference q0 q1 sopra_step
+
+* wire loads as in the macro
+XCwramp vramp         0 cparasitic c=5f
+XCwmux  vmux          0 cparasitic c=5f
+XCwcmp  comp          0 cparasitic c=4f
+XCwstp  comp_step     0 cparasitic c=2f
+XCwsg   sel_ground    0 cparasitic c=3f
+XCwsi   sel_input     0 cparasitic c=3f
+XCwsr   sel_reference 0 cparasitic c=3f
+
+.control
+save v(ramp_reset) v(comp_out) v(vmux) v(vin) v(vddd)
+
+* release, ground crossing, mux to the input, comparator falls; edges
+* are taken at the buffered output, which the controller sees
+tran 5n 34u 0 10n uic
+let last = length(time) - 1
+let half = v(vddd)[last] / 2
+meas tran t_rel  when v(ramp_reset)=$&half fall=1
+meas tran t_rise when v(comp_out)=$&half rise=1 from=$&t_rel
+meas tran vin_v  find v(vin) at=$&t_rise
+let vmux_half = vin_v / 2
+meas tran t_mux  when v(vmux)=$&vmux_half rise=1 from=$&t_rel
+meas tran t_fall when v(comp_out)=$&half fall=1 from=$&t_rise
+let step_delay_ns = (t_mux - t_rise) * 1e9
+let fall_delay_ns = (t_fall - t_mux) * 1e9
+echo "step_delay_ns = $&step_delay_ns"
+echo "fall_delay_ns = $&fall_delay_ns"
+.endc
+.end

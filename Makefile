@@ -29,6 +29,27 @@ $(VVP): rtl/sopra_ctrl.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
+# Verilator image for d_cosim, by ngspice's vlnggen in build/verilator,
+# with the compiler's temporary files there too. vlnggen names its output
+# after a .v source only, so this build comes out as .so beside _obj_dir,
+# and ngspice exits 0 when it fails. d_cosim reads the output halves in
+# the order of _obj_dir/outputs.h.
+NGSPICE      ?= ngspice
+VERILATOR_SO := build/verilator/sopra_ctrl_vector.so
+VECTOR_RTL   := rtl/sopra_ctrl_vector.sv rtl/sopra_ctrl.sv
+
+.PHONY: ctrl_verilator
+ctrl_verilator: $(VERILATOR_SO)
+
+$(VERILATOR_SO): $(VECTOR_RTL)
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && TMPDIR=$$PWD $(NGSPICE) vlnggen -- --top-module sopra_ctrl_vector $(abspath $^) \
+	    > vlnggen.log 2>&1; \
+	test -f .so && grep -A1 outputs_upper _obj_dir/outputs.h | grep -q outputs_lower \
+	    || { cat vlnggen.log; echo "vlnggen build failed"; exit 1; }
+	mv $(dir $@).so $@
+
 # drawn reference from the kit's PCells
 $(LAYOUT): layout/sopra_ref.py
 	$(KLAYOUT) -r layout/sopra_ref.py -rd out=$@
@@ -37,10 +58,13 @@ $(LAYOUT): layout/sopra_ref.py
 conversion: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typical --at fraction=0.5 --samples 0
 
-# the layout rule script's own tests, then the sign-off of every
-# configuration; a failed one fails the test
-test: ctrl layout
-	@status=0; $(PYTHON) tests/test_layout_rules.py || status=1; \
+# the own scripts' tests, then the sign-off of every configuration; a
+# failed one fails the test
+TESTS := tests/test_layout_rules.py tests/test_model.py tests/test_flow_figures.py \
+         tests/test_controller_runner.py
+
+test: ctrl ctrl_verilator layout
+	@status=0; for test in $(TESTS); do $(PYTHON) $$test || status=1; done; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -82,6 +106,19 @@ $(VENV)/bin/python:
 doc/ref_startup.png: scripts/plot_startup.py $(wildcard analog/*.sp) benches/ref_startup.sp $(LAYOUT) | $(VENV)/bin/python
 	$(SIGNOFF) sim $(CONFIG) ref_startup --corner typical --samples 0
 	$(VENV)/bin/python scripts/plot_startup.py $(STARTUP) $@
+
+# controller through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# datasheet tables and curves from the last signoff run of every
+# configuration, named by DATASHEET_RUN
+DATASHEET_RUN ?= signoff run of signoff/sopra.toml and signoff/sopra_ref.toml
+
+.PHONY: datasheet
+datasheet: | $(VENV)/bin/python
+	$(VENV)/bin/python scripts/datasheet.py build/signoff "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ SOPRA design failures
 ======================
 
 Each failure below was met in simulation of the schematic while the first circuit was built,
-or while its corners and mismatch were closed.
+while its corners and mismatch were closed, or while the model, the controller's benches and
+its flow were built (section 3).
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -164,3 +165,88 @@ The larger reference current of section 1.12 reached the ramp through its bias s
 ramp spanned the reference in 258 counts at fast_hot, 327 at typical and 417 at slow_cold
 (ground_crossing on the schematic), close to the lower limit of 256. The ramp's input diode
 is now 8.6 um wide instead of 7.4 um, which gives 296, 375 and 479 counts.
+
+3. Model, controller and flow
+=============================
+
+3.1 Parameter file refused by Icarus
+------------------------------------
+The model's first parameter reader took every line of a valid file as three words under
+Icarus and stopped. Icarus reads the escape ``"\r"`` in a string literal as a plain r, so every
+r counted as a blank. The blanks are now compared by their codes (9, 10, 13 and 32).
+
+3.2 Word counts of $sscanf
+--------------------------
+A short ``$sscanf`` returned 2 under Icarus and -1 under Verilator on the same line, so the
+reader that counted words by a third field passed in one simulator and refused every line in
+the other. The reader now counts the words of each line itself.
+
+3.3 Delayed assignments run at once under Verilator
+---------------------------------------------------
+Verilator warned (INITIALDLY) that it runs a non-blocking assignment with a delay as a
+blocking one when its task is called from an initial block, so the model's first comparator
+decision would have lost its delay. The first decision is now made by the always block that follows the parameter file's
+ready flag.
+
+3.4 Step delay taken ahead of the edge
+--------------------------------------
+The mux step was first timed from the comparator's internal output at half the supply. The
+step register's own buffer switches earlier on the slow internal edge, so the mux had moved
+before that instant at typical and fast_hot and the measure found no crossing. Both the
+comparator's delay and the step delay are now taken at the buffered output, which the
+controller sees.
+
+3.5 Step register run at -40 C
+------------------------------
+The block run of the step register and mux failed its operating point at slow_cold. It now
+starts from 0 V and ramps the supplies up in 100 ns, as the conversion bench does.
+
+3.6 Ramp bow below the simulator's resolution
+---------------------------------------------
+The ramp's output resistance was first fitted as a resistance from its currents held at 50 mV
+and 350 mV. They differ by only 0.01 nA of 34 nA (34 GOhm), close to the simulator's tolerance,
+and a difference of the wrong sign would have had no resistance. The model now takes an output
+conductance, which may be zero or of either sign, and the capacitance from the slope change
+with an added 30 nA test current.
+
+3.7 Model bench under a dead ramp
+---------------------------------
+With the ramp's cascode gate on the mirror's midpoint the ramp current fell to 2 pA. The
+comparator and step runs then found no crossing and the bench stopped without a figure. The
+bench now checks from the held currents and the capacitance whether the ramp can reach the
+reference within 1,400 half periods, and if not gives the model's span as the overflow of
+700 counts.
+
+3.8 Doubled ramp current past the span check
+--------------------------------------------
+The model's first test of a doubled ramp current started from 30 nA, and at 60 nA the span was
+500 half periods, under the controller's floor of 512, so every code read 255 with overflow.
+The test now doubles 24 nA, which keeps both spans between 512 and 1,400 half periods.
+
+3.9 Stale comparator delay under Verilator
+------------------------------------------
+The controller's bench failed 12 of 413 cases under Verilator and none under Icarus. The
+model passed the comparator's delay to a task as an argument, and Verilator 5.046 used the
+argument of the call before in the delayed assignment. The delay is now written out in the
+assignment itself. Every pending output edge also carries its number, so a fall that
+overtakes a slower rise when the comparator is switched off no longer leaves the output high.
+Both simulators now give the same result for every case.
+
+3.10 Verilator pragma in a comment
+----------------------------------
+A comment that began with the word Verilator stopped the Verilator build, because Verilator
+reads such comments as its own pragmas. The comment was reworded.
+
+3.11 Floorplan of the controller
+--------------------------------
+The controller synthesises to about 1,180 cells with 130 flops. A first floorplan of 120 um by
+117 um stopped global placement at 131% utilisation. The die is now 240 um by 245.7 um with a
+core of about 45% utilisation.
+
+3.12 Wide output vector under d_cosim
+-------------------------------------
+The Verilator build with one 48-bit output vector gave wrong codes and stamps against Icarus
+in a logic-only run. ngspice's Verilator shim tests each output bit with a 32-bit shift, so
+bits 31 and up of a wider port are misread. The wrapper now has one input vector and two
+24-bit output vectors, whose order the build checks in Verilator's header.
+

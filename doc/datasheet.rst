@@ -1,0 +1,289 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  -  SOPRA 8-bit single-slope ADC datasheet
+.. ---------------------------------------------------------------------------
+
+========================================================
+SOPRA duty-cycled 8-bit single-slope ADC, IHP SG13G2
+========================================================
+
+1. Description
+==============
+
+SOPRA is an 8-bit single-slope ADC with its own resistorless sub-bandgap reference, for
+sensor nodes that sample every few milliseconds and sleep between samples. A rising edge on
+``start`` wakes the analog macro from power-down. The reference settles for 25 us, one ramp is
+released, and the comparator marks three crossings on it: ground (n0), the input (n1) and the
+reference (n2). The controller returns
+
+    code = min(255, round(256 * (n1 - n0) / (n2 - n0)))
+
+so the comparator's offset and delay and the ramp's slope cancel, and then powers the macro
+down again. The reference needs no trim, and the macro uses sg13_lv MOS, npn13G2 and cap_cmim
+only.
+
+The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
+works in deep triode. A source-follower divider takes a third of VBE, and two stacked
+subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V. The ramp is a cascoded PMOS
+mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input pair with a
+built-in offset of about 30 mV, so the ramp always crosses ground after its release. A
+transmission-gate mux steps from ground to the input and to the reference at each crossing,
+clocked by the comparator through a small step register of kit standard cells.
+
+The blocks and their connections are shown below.
+
+::
+
+    start, clk, rst_n                      code, valid, busy, overflow
+          |                                          ^
+          v                                          |
+    +-----------+  en, en_ramp, ramp_reset, listen  +----------------------+
+    | sopra_ctrl|---------------------------------->| sopra_adc            |
+    | (logic)   |<----------------------------------|                      |
+    +-----------+      comp_out, step0, step1       |  sopra_ref --vref--+ |
+          |                                         |     | bias         | |
+          +--> code                                 |     v              v |
+                                                    |  sopra_ramp    sopra_mux <-- vin
+                                                    |     | vramp        | vmux  |
+                                                    |     v              v       |
+                                                    |     +-> sopra_comp <+      |
+                                                    |            | comp          |
+                                                    |            v               |
+                                                    |        sopra_step -> mux   |
+                                                    +----------------------------+
+
+2. Pins
+=======
+
+The analog macro ``sopra_adc`` has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdda``
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - ``vddd``
+     - supply
+     - supply of the macro's logic buffers and step register
+   * - ``vss``
+     - ground
+     - common ground
+   * - ``vin``
+     - analog in
+     - input, ground to vref, through up to 10 kOhm
+   * - ``vref``
+     - analog out
+     - reference output, for test
+   * - ``en_in``
+     - in
+     - reference enable
+   * - ``en_ramp_in``
+     - in
+     - ramp and comparator enable
+   * - ``ramp_reset_in``
+     - in
+     - ramp reset and step register clear
+   * - ``listen_in``
+     - in
+     - lets the comparator clock the step register
+   * - ``comp_out``
+     - out
+     - comparator output
+   * - ``step0_out``, ``step1_out``
+     - out
+     - step register state
+
+The controller ``sopra_ctrl`` has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - 8 MHz clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``start``
+     - in
+     - a rising edge requests one conversion
+   * - ``comp``, ``step0``, ``step1``
+     - in
+     - from the macro, synchronised inside
+   * - ``en``, ``en_ramp``, ``ramp_reset``, ``listen``
+     - out
+     - to the macro
+   * - ``code[7:0]``
+     - out
+     - corrected code
+   * - ``valid``
+     - out
+     - high while the code of the last conversion is held
+   * - ``busy``
+     - out
+     - high from wake-up to the code
+   * - ``overflow``
+     - out
+     - no reference crossing, or a span under 512 half periods
+   * - ``count0``, ``count1``, ``count2`` [10:0]
+     - out
+     - crossing stamps in half clock periods, for test
+
+3. Operating conditions
+=======================
+
+The circuit is specified over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog and logic supply
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Clock
+     -
+     - 8
+     -
+     - MHz
+   * - Input
+     - 0
+     -
+     - vref
+     - V
+   * - Input source impedance
+     -
+     -
+     - 10
+     - kOhm
+
+The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors,
+MIM and npn13G2 at wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+
+4. Electrical characteristics
+=============================
+
+Every figure below comes from ``signoff run`` on ``signoff/sopra.toml`` and
+``signoff/sopra_ref.toml``, in the run named above the tables. Min and max span the
+three corners and every fraction or mismatch sample of a row; typ is the value at the typical
+corner. The netlist column says what was simulated. "Extracted" is the reference's extraction
+from its drawn layout. "Extracted reference, schematic cells" is the whole macro with that
+extraction and with the ramp, comparator, mux and step register as schematics with the kit's
+wire loads. "Model" is the real-number model with parameters from block runs on that netlist.
+The noise rows are estimates from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+.. include:: datasheet_tables.rst
+
+5. Conversion timing
+====================
+
+The controller runs from the 8 MHz clock and steps through the states of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Length
+     - Analog
+   * - OFF
+     - at least 32 clocks after reset or a conversion
+     - everything off, step register cleared
+   * - WAKE
+     - 200 clocks (25 us)
+     - reference on, ramp and comparator on for the last 16 clocks
+   * - RAMP
+     - until the reference crossing, at most 1,400 half periods
+     - ramp released, step register listens to the comparator
+   * - DIVIDE
+     - 11 clocks
+     - reference, ramp and comparator off
+   * - DONE
+     - until the next ``start`` edge
+     - ``valid`` high, code held
+
+At release ``ramp_reset`` falls and ``listen`` rises on the same clock edge. Each rising edge
+of the comparator clocks the step register, a two-flop Johnson counter whose state steps from
+ground (00) to the input (01), the reference (11) and past it (10). The controller samples the
+step state on both clock edges and stamps each step in half periods. The conversion from
+``start`` to ``valid`` takes 71 to 95 us at the three corners at 90% of the reference.
+
+If the comparator stays high for 16 clocks with the step state unchanged, the new level had
+already been passed when the mux reached it. The controller then copies the previous stamp and
+steps the register itself, so an input at ground reads 0 and one above the reference reads 255.
+A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 under 512 half
+periods, or a step state that moves backwards ends with code 255 and ``overflow``.
+
+6. Curves
+=========
+
+The reference against temperature at the three corners, on the extracted reference, is shown
+below. It is made by ``make datasheet`` with ``scripts/datasheet.py`` from the ref_tempco runs
+of ``signoff/sopra_ref.toml``.
+
+.. image:: vref_temperature.png
+
+The reference's start-up from enable at the typical corner, on the extracted reference, is
+shown below (vref, the kick device's gate and the supply current). It is made by ``make
+plots`` with ``scripts/plot_startup.py`` from the ref_startup bench of ``signoff/sopra.toml``,
+run by ``signoff sim`` at the typical corner on 2026-12-25.
+
+.. image:: ref_startup.png
+
+The code error against the input at the typical corner is shown below. The line is the model
+with the controller over 4,096 inputs, from the model bench of ``signoff/sopra.toml``, and the
+points are the transistor conversions of the same run. The model's error is its quantisation
+to whole codes and half-period stamps, plus the ramp's bow.
+
+.. image:: code_error.png
+
+The drawn reference, 110 um by 137 um, is shown below. It is made by ``make plots`` with
+``scripts/plot_layout.py``.
+
+.. image:: sopra_ref_layout.png
+
+7. Mismatch and crossing corners
+================================
+
+The whole conversion was run with 10 fixed mismatch seeds at the typical corner at 10% and 90%
+of the reference, outside CI. Every code lies within 1.5 LSB of the ideal (SOPRA conversion
+mismatch, section 2). Each block's shortest bench was run once at six crossing corners of
+process, supply, temperature and passives, and no block stopped working or missed a row there
+(SOPRA crossing corners, section 2).
+
+8. Supply rejection and noise
+=============================
+
+The reference's line regulation is measured from start-up transients at 1.08 V and 1.32 V at
+each corner's process and temperature, and its supply rejection from .ac at the corner's
+supply. The conversion is ratiometric to the reference only for inputs derived from it, so a
+supply step moves the code of an independent input by the reference's change.
+
+The reference's output noise is integrated from 100 Hz to 10 MHz. The comparator's
+input-referred noise is taken at its trip point with the mux at ground and integrated from
+100 Hz to 1 MHz, above which its gain falls. The code noise row weights the comparator's noise
+at the three crossings by the code's sensitivity to each stamp at 90% of the reference. These
+are estimates from .noise, since ngspice has no periodic noise analysis.
+
+9. Figures not met
+==================
+
+Rows that are not met, or not measured, have that status in the tables of section 4. Rows that
+are not met are also listed with their reasons in ``signoff/pending``.

@@ -55,11 +55,23 @@ setplot noise2
 let input_noise_uv = inoise_total * 1e6
 echo "input_noise_uv = $&input_noise_uv"
 
-* code noise: three crossings, each with the comparator's noise, weighted
-* by the code's sensitivity to each stamp at half and 90% of the reference
+set comparator_noise = $&inoise_total
+
+* reference noise over the same band, at its output with the mux on it
+noise v(vref) Vtest dec 10 100 1meg
+setplot noise4
+let reference_noise_uv = onoise_total * 1e6
+echo "reference_noise_uv = $&reference_noise_uv"
+set reference_noise = $&onoise_total
+
+* code noise: the comparator's noise at the three crossings and the
+* reference's at the last, each weighted by the code's sensitivity to that
+* stamp, at half and 90% of the reference
 let lsb = $vref_held / 256
-let code_noise_50_lsb = inoise_total * sqrt(0.5^2 + 1 + 0.5^2) / lsb
-let code_noise_90_lsb = inoise_total * sqrt(0.1^2 + 1 + 0.9^2) / lsb
+let comparator = $comparator_noise
+let reference = $reference_noise
+let code_noise_50_lsb = sqrt(comparator^2 * (0.5^2 + 1 + 0.5^2) + (0.5 * reference)^2) / lsb
+let code_noise_90_lsb = sqrt(comparator^2 * (0.1^2 + 1 + 0.9^2) + (0.9 * reference)^2) / lsb
 echo "code_noise_50_lsb = $&code_noise_50_lsb"
 echo "code_noise_90_lsb = $&code_noise_90_lsb"
 .endc

@@ -6,9 +6,10 @@ sopra_ref line regulation, PSRR and output noise
 
 .param supply = {vdd}
 
-* supply with an AC source for PSRR and noise, enable through 1 kOhm
+* supply with an AC source for PSRR and noise, enable through 1 kOhm:
+* high for the operating point, a rising edge at 1 us in each transient
 vdd  vdda 0 dc {supply} ac 1
-ven  en_source 0 pwl(0 0 1u 0 1.001u {vdd})
+ven  en_source 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 ren  en_source en 1k
 
 * device under test
@@ -29,8 +30,10 @@ xcw  mux_out 0 cparasitic c=5f
 .nodeset v(xdut.pgate)=0.8
 
 .control
-* PSRR at the corner's supply
+* PSRR at the corner's supply; vref is printed to show the live point
 op
+let op_vref_v = v(vref)
+echo "op_vref_v = $&op_vref_v"
 ac dec 10 10 100meg
 let gain = mag(v(vref))
 meas ac gain_1k   find gain at=1k

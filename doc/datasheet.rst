@@ -276,11 +276,13 @@ each corner's process and temperature, and its supply rejection from .ac at the 
 supply. The conversion is ratiometric to the reference only for inputs derived from it, so a
 supply step moves the code of an independent input by the reference's change.
 
-The reference's output noise is integrated from 100 Hz to 10 MHz. The comparator's
-input-referred noise is taken at its trip point with the mux at ground and integrated from
-100 Hz to 1 MHz, above which its gain falls. The code noise row weights the comparator's noise
-at the three crossings by the code's sensitivity to each stamp at 90% of the reference. These
-are estimates from .noise, since ngspice has no periodic noise analysis.
+The reference's output noise is integrated from 100 Hz to 10 MHz in its own bench. The
+comparator's input-referred noise is taken at its trip point with the mux at ground, and the
+reference's output noise again with the comparator and mux on it, both integrated from 100 Hz
+to 1 MHz, above which the comparator's gain falls. The code noise row weights the comparator's
+noise at the three crossings, and the reference's at the last, by the code's sensitivity to
+each stamp at 90% of the reference. These are estimates from .noise, since ngspice has no
+periodic noise analysis.
 
 9. Figures not met
 ==================

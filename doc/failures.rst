@@ -250,3 +250,12 @@ in a logic-only run. ngspice's Verilator shim tests each output bit with a 32-bi
 bits 31 and up of a wider port are misread. The wrapper now has one input vector and two
 24-bit output vectors, whose order the build checks in Verilator's header.
 
+3.13 Reference off at the supply bench's operating point
+--------------------------------------------------------
+The first supply-rejection and noise figures were taken with the reference disabled. The
+enable source was a PWL that starts at 0 V, and the operating point for .ac and .noise takes
+its value at time zero, so vref sat at 22 mV at slow_cold (0.38 V expected). The enable now has
+a DC value of the supply for the operating point and keeps its rising edge in the transients,
+and the bench prints vref at the operating point. The supply rejection fell from a wrong 40 to
+48 dB to 29 to 37 dB, in line with the line regulation of 20 to 28 mV/V.
+

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import unittest
 
 HERE   = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "flow", "flow_figures.py")
@@ -245,19 +246,11 @@ def test_text_count():
 
 
 def main():
-    tests = [(name, item) for name, item in globals().items()
-             if name.startswith("test_") and callable(item)]
-    passed = failed = 0
-    for name, test in tests:
-        try:
-            test()
-            passed += 1
-            print(f"PASS {name}")
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {name}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    suite = unittest.TestSuite(unittest.FunctionTestCase(item, description=name)
+                               for name, item in globals().items()
+                               if name.startswith("test_") and callable(item))
+    result = unittest.TextTestRunner(verbosity=2).run(suite)
+    sys.exit(0 if result.wasSuccessful() else 1)
 
 
 if __name__ == "__main__":

@@ -54,33 +54,6 @@ module sopra_ctrl_reset_tb;
     // -----------------------------------------------------------------------
     // Reset in a state, released at a phase, then a whole conversion
     // -----------------------------------------------------------------------
-    localparam int POWER_UP     = 0;
-    localparam int STATE_OFF    = 1;
-    localparam int STATE_WAKE   = 2;
-    localparam int STATE_RAMP   = 3;
-    localparam int STATE_DIVIDE = 4;
-    localparam int STATE_DONE   = 5;
-
-    function automatic string state_name(input int state);
-        case (state)
-            POWER_UP:     return "power-up";
-            STATE_OFF:    return "OFF";
-            STATE_WAKE:   return "WAKE";
-            STATE_RAMP:   return "RAMP";
-            STATE_DIVIDE: return "DIVIDE";
-            default:      return "DONE";
-        endcase
-    endfunction
-
-    // State told from the ports alone
-    function automatic int state_seen();
-        if (valid)      return STATE_DONE;
-        if (!busy)      return STATE_OFF;
-        if (!en)        return STATE_DIVIDE;
-        if (ramp_reset) return STATE_WAKE;
-        return STATE_RAMP;
-    endfunction
-
     // Clocks spent in the state before reset, a different one each phase;
     // RAMP lasts at least the 256 clocks of the least span
     function automatic int clocks_into(input int state, input int phase);
@@ -104,11 +77,6 @@ module sopra_ctrl_reset_tb;
             default: return 124.0;
         endcase
     endfunction
-
-    task automatic pulse_start();
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-    endtask
 
     task automatic wait_state(input int state);
         int clocks;

@@ -332,12 +332,6 @@ module sopra_ctrl_tb;
         forced_steps = 0;
     endtask
 
-    // Start pulse of one clock
-    task automatic pulse_start();
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-    endtask
-
     // Wait for busy, then for its end
     task automatic wait_done(output bit finished);
         int clocks;
@@ -461,31 +455,6 @@ module sopra_ctrl_tb;
     // -----------------------------------------------------------------------
     // Reset in one state, then a normal conversion
     // -----------------------------------------------------------------------
-    localparam int STATE_OFF    = 0;
-    localparam int STATE_WAKE   = 1;
-    localparam int STATE_RAMP   = 2;
-    localparam int STATE_DIVIDE = 3;
-    localparam int STATE_DONE   = 4;
-
-    // State told from the ports alone
-    function automatic int state_seen();
-        if (valid)      return STATE_DONE;
-        if (!busy)      return STATE_OFF;
-        if (!en)        return STATE_DIVIDE;
-        if (ramp_reset) return STATE_WAKE;
-        return STATE_RAMP;
-    endfunction
-
-    function automatic string state_name(input int state);
-        case (state)
-            STATE_OFF:    return "OFF";
-            STATE_WAKE:   return "WAKE";
-            STATE_RAMP:   return "RAMP";
-            STATE_DIVIDE: return "DIVIDE";
-            default:      return "DONE";
-        endcase
-    endfunction
-
     // Clocks spent in the state before reset; RAMP is reset between the
     // ground and the input crossing
     function automatic int clocks_into(input int state);

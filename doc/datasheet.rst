@@ -222,8 +222,8 @@ The controller runs from the 8 MHz clock and steps through the states of the fol
 At release ``ramp_reset`` falls and ``listen`` rises on the same clock edge. Each rising edge
 of the comparator clocks the step register, a two-flop Johnson counter whose state steps from
 ground (00) to the input (01), the reference (11) and past it (10). The controller samples the
-step state on both clock edges and stamps each step in half periods. The conversion from
-``start`` to ``valid`` takes 71 to 95 us at the three corners at 90% of the reference.
+step state on both clock edges and stamps each step in half periods. The time from ``start``
+to ``valid`` is the first_code row of section 4.
 
 If the comparator stays high for 16 clocks with the step state unchanged, the new level had
 already been passed when the mux reached it. The controller then copies the previous stamp and
@@ -287,5 +287,6 @@ periodic noise analysis.
 9. Figures not met
 ==================
 
-Rows that are not met, or not measured, have that status in the tables of section 4. Rows that
-are not met are also listed with their reasons in ``signoff/pending``.
+Every row of section 4 is met in the run named there, the stretch rows included, and
+``signoff/pending`` lists no row. A row that is not met, or not measured, would show that
+status in the tables of section 4 and be listed with its reason in ``signoff/pending``.

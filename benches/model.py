@@ -2,10 +2,6 @@
 # ---------------------------------------------------------------------------
 # model.py  -  model parameters from block runs, model against transistors
 # ---------------------------------------------------------------------------
-"""Command bench of signoff: simulates the leaf cells at the corner, writes the
-model's parameter file, runs the model with the controller in Icarus, and at
-the typical corner compares it with transistor conversions."""
-
 import math
 import os
 import re
@@ -278,8 +274,8 @@ def main():
     for name in PARAMETER_ORDER:
         print(f"parameter {name:<22} {parameters[name]:.6g}")
 
-    # transistor conversions at the typical corner only, where the row binds;
-    # after the block runs, so that the bench takes three cores at most
+    # transistor conversions at the typical corner only, where the row binds,
+    # started once the four block runs have ended
     conversions = []
     if corner == "typical":
         for fraction in AGREEMENT_FRACTIONS:

@@ -2,9 +2,6 @@
 # ---------------------------------------------------------------------------
 # datasheet.py  -  datasheet tables and curves from the sign-off runs
 # ---------------------------------------------------------------------------
-"""Writes doc/datasheet_tables.rst from the values.csv files that signoff run
-leaves, and the curves of the datasheet from the runs' own logs."""
-
 import csv
 import re
 import sys

@@ -23,11 +23,13 @@ only.
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
-subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V. The ramp is a cascoded PMOS
-mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input pair with a
-built-in offset of about 30 mV, so the ramp always crosses ground after its release. A
-transmission-gate mux steps from ground to the input and to the reference at each crossing,
-clocked by the comparator through a small step register of kit standard cells.
+subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (section 6). The ramp is a
+cascoded PMOS mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input
+pair with a built-in offset, so the ramp always crosses ground after its release. The offset is
+27 to 36 mV over the three corners in the model bench's block runs of the clean-clone run named
+in section 4 (schematic comparator, extracted reference). A transmission-gate mux steps from
+ground to the input and to the reference at each crossing, clocked by the comparator through a
+small step register of kit standard cells.
 
 The blocks and their connections are shown below.
 
@@ -249,7 +251,8 @@ run by ``signoff sim`` at the typical corner on 2026-12-25.
 
 The code error against the input at the typical corner is shown below. The line is the model
 with the controller over 4,096 inputs, from the model bench of ``signoff/sopra.toml``, and the
-points are the transistor conversions of the same run. The model's error is its quantisation
+points are the transistor conversions of the same run, with the extracted reference and the
+other cells as schematics. The model's error is its quantisation
 to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png

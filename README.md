@@ -13,9 +13,10 @@ standard cells in the macro, so a level just above the previous one is still sta
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
-subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V. It has no resistor and no
-trim. The devices are sg13_lv MOS, npn13G2 and cap_cmim only. The reference is drawn in
-KLayout from the kit's PCells, and every bench simulates its extraction.
+subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (extracted, SOPRA datasheet,
+section 6). It has no resistor and no trim. The devices are sg13_lv MOS, npn13G2 and cap_cmim
+only. The reference is drawn in KLayout from the kit's PCells, and every bench simulates its
+extraction.
 
 ## 1. Block diagram
 

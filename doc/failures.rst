@@ -259,3 +259,16 @@ a DC value of the supply for the operating point and keeps its rising edge in th
 and the bench prints vref at the operating point. The supply rejection fell from a wrong 40 to
 48 dB to 29 to 37 dB, in line with the line regulation of 20 to 28 mV/V.
 
+3.14 Ramp slope lost across a reset
+-----------------------------------
+The capacitance run first kept the ramp's slope without the test current as a vector and used
+it after ``reset``. The next transient opened a new plot in which that vector did not exist,
+and the run stopped without a capacitance. The slope is now kept in a variable, which outlives
+the plot.
+
+3.15 Reference noise taken at the grounded mux
+----------------------------------------------
+The first reference noise of the comparator noise run was taken at the mux output, which
+selects ground there, and read 6.4 uV against 141 uV at vref. It is now taken at vref, with the
+mux and the comparator on it.
+

@@ -7,9 +7,12 @@
 xmp  vbe     pgate   vdda vdda sg13_lv_pmos w=4u l=2u         $ mirror unit of the reference
 xq   vbe     vbe     vss  vss  npn13G2 Nx=1                   $ diode-connected, VBE near 0.62 V
 
-* three equal NMOS, each VGS = VBE/3 (upper two in isolated p-wells)
+* three NMOS of one W/L, each VGS = VBE/3 (upper two in isolated p-wells)
 xms  top     en_b    vdda vdda sg13_lv_pmos w=2u l=0.13u      $ series switch, opens in power-down
-xmf  top     vbe     upper upper sg13_lv_nmos w=8u l=8u       $ 200 nA at slow_cold, 64 um2 for matching
-xmu  upper   upper   vdiv vdiv  sg13_lv_nmos w=8u l=8u        $ same as follower
-xml  vdiv    vdiv    vss  vss   sg13_lv_nmos w=8u l=8u        $ same as follower
+* The follower's drain is at vdda. Two 8 um halves in series halve its output
+* conductance, which moved vdiv by 4 mV/V with one 8 um device.
+xmfa top     vbe     fmid  upper sg13_lv_nmos w=17.6u l=8u ng=2  $ W/L 1.1 as below, upper half
+xmfb fmid    vbe     upper upper sg13_lv_nmos w=17.6u l=8u ng=2  $ W/L 1.1 as below, lower half
+xmu  upper   upper   vdiv  vdiv  sg13_lv_nmos w=8.8u l=8u        $ 280 nA at slow_cold, 70 um2 for matching
+xml  vdiv    vdiv    vss   vss   sg13_lv_nmos w=8.8u l=8u        $ same as xmu
 .ends sopra_divider

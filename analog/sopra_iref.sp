@@ -4,19 +4,22 @@
 .subckt sopra_iref vdda vss en en_b pgate pdiode rgate rsense ibias_ramp ibias_comp
 
 * core loop (pdiode and pgate are one net, rsense and rgate too, split for loop tests)
-xmp1 pdiode  pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit, long L for matching
-xmn2 pdiode  ngate   rdrain  vss  sg13_lv_nmos w=20u  l=1u   ng=4    $ twice xmn1: VDS of MR is n*VT*ln2
+xmp1  pdiode  pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit, long L for matching
+* Without the cascode xmn2's drain follows vdda, and its DIBL moves the core current
+* by about 50%/V.
+xmn2c pdiode  rgate   ncasc   vss  sg13_lv_nmos w=20u  l=1u   ng=2    $ cascode, wide: VDS of xmn2 at least 0.12 V when slow and cold
+xmn2  ncasc   ngate   rdrain  vss  sg13_lv_nmos w=80u  l=4u   ng=8    $ eight times xmn1: VDS of MR is VT*ln8, far above the pair's mismatch
 * MR is 13 um in all: two in series keeps each within the model's 10 um
-xmra rdrain  rgate   rmid    vss  sg13_lv_nmos w=2.8u l=6.5u         $ MOS resistor, W sets the 250 nA floor at slow_cold
-xmrb rmid    rgate   vss     vss  sg13_lv_nmos w=2.8u l=6.5u         $ MOS resistor, lower half
-xmp2 ngate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
-xmn1 ngate   ngate   vss     vss  sg13_lv_nmos w=10u  l=1u   ng=2    $ weak inversion at 260 nA
+xmra  rdrain  rgate   rmid    vss  sg13_lv_nmos w=1.95u l=6.5u        $ MOS resistor, W sets the core near 300 nA
+xmrb  rmid    rgate   vss     vss  sg13_lv_nmos w=1.95u l=6.5u        $ MOS resistor, lower half
+xmp2  ngate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
+xmn1  ngate   ngate   vss     vss  sg13_lv_nmos w=10u  l=4u           $ W/L 2.5: VGS above 2 VT when fast and hot
 
 * bias transistor
 xmp3 bgate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
 * MB is shorter and wider in W/L than MR: its higher VTH, with a steeper
 * slope, flattens the temperature slope of the current (size from a scan).
-xmba bgate   bgate   bmid1   vss  sg13_lv_nmos w=1.1u l=2u           $ four units, 2 x 2: MB's mismatch sets the spread of the current
+xmba bgate   bgate   bmid1   vss  sg13_lv_nmos w=1.1u l=2u           $ four units, 2 x 2: halves MB's VT spread
 xmbb bmid1   bgate   vss     vss  sg13_lv_nmos w=1.1u l=2u           $ series half of xmba
 xmbc bgate   bgate   bmid2   vss  sg13_lv_nmos w=1.1u l=2u           $ parallel copy of xmba
 xmbd bmid2   bgate   vss     vss  sg13_lv_nmos w=1.1u l=2u           $ series half of xmbc
@@ -25,8 +28,8 @@ xmbd bmid2   bgate   vss     vss  sg13_lv_nmos w=1.1u l=2u           $ series ha
 xmp4 ptail   pgate   vdda    vdda sg13_lv_pmos w=8u   l=2u   ng=2    $ two mirror units for two sides
 xmd1 pmirror bgate   ptail   ptail sg13_lv_pmos w=5u  l=1u           $ input side, unit width
 xmd2 rgate   rsense  ptail   ptail sg13_lv_pmos w=50u l=1u   ng=10   $ ten times xmd1: n*VT*ln10
-xmm1 pmirror pmirror vss     vss  sg13_lv_nmos w=4u   l=2u           $ mirror 1:1
-xmm2 rgate   pmirror vss     vss  sg13_lv_nmos w=4u   l=2u           $ mirror 1:1
+xmm1 pmirror pmirror vss     vss  sg13_lv_nmos w=8u   l=4u   ng=2    $ mirror 1:1, 32 um2: its mismatch moves MR's gate
+xmm2 rgate   pmirror vss     vss  sg13_lv_nmos w=8u   l=4u   ng=2    $ mirror 1:1, 32 um2
 
 * power down of the inner gate lines
 xmz1 bgate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage

@@ -43,8 +43,8 @@ xcw  mux_out 0 cparasitic c=5f
 .save @n.xdut.xptat.xa2.nsg13_lv_pmos[ids]
 .save @n.xdut.xptat.xb2.nsg13_lv_pmos[ids]
 
-* a 10 ns step limit: the npn13G2 stalls at start-up when cold
-.tran 20n 15u 0 10n
+* a 5 ns step limit: the npn13G2 stalls at start-up, cold or under mismatch
+.tran 20n 15u 0 5n
 
 .control
 run

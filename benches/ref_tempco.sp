@@ -22,8 +22,8 @@ xcin tail_source mux_out tail_source tail_source sg13_lv_pmos w=3u l=3u
 vtail tail_source 0 0.75
 xcw  mux_out 0 cparasitic c=5f
 
-* a 10 ns step limit: the npn13G2 stalls at start-up when cold
-.tran 20n 12u 0 10n
+* a 5 ns step limit: the npn13G2 stalls at start-up, cold or under mismatch
+.tran 20n 12u 0 5n
 
 .control
 * one start-up transient at each temperature

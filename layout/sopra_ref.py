@@ -17,11 +17,12 @@ DEVICES = {
     "core.xmin":      ("nmos", 0.15, 0.13,  1, "en_b",         "en",         "vss",         "vss"),
     "core.xmup":      ("pmos", 0.3,  0.13,  1, "pgate",        "en",         "vdda",        "vdda"),
     "iref.xmp1":      ("pmos", 4.0,  2.0,   1, "pgate",        "pgate",      "vdda",        "vdda"),
-    "iref.xmn2":      ("nmos", 20.0, 1.0,   4, "pgate",        "ngate",      "rdrain",      "vss"),
-    "iref.xmra":      ("nmos", 2.8,  6.5,   1, "rdrain",       "rgate",      "rmid",        "vss"),
-    "iref.xmrb":      ("nmos", 2.8,  6.5,   1, "rmid",         "rgate",      "vss",         "vss"),
+    "iref.xmn2c":     ("nmos", 20.0, 1.0,   2, "pgate",        "rgate",      "ncasc",       "vss"),
+    "iref.xmn2":      ("nmos", 80.0, 4.0,   8, "ncasc",        "ngate",      "rdrain",      "vss"),
+    "iref.xmra":      ("nmos", 1.95, 6.5,   1, "rdrain",       "rgate",      "rmid",        "vss"),
+    "iref.xmrb":      ("nmos", 1.95, 6.5,   1, "rmid",         "rgate",      "vss",         "vss"),
     "iref.xmp2":      ("pmos", 4.0,  2.0,   1, "ngate",        "pgate",      "vdda",        "vdda"),
-    "iref.xmn1":      ("nmos", 10.0, 1.0,   2, "ngate",        "ngate",      "vss",         "vss"),
+    "iref.xmn1":      ("nmos", 10.0, 4.0,   1, "ngate",        "ngate",      "vss",         "vss"),
     "iref.xmp3":      ("pmos", 4.0,  2.0,   1, "bgate",        "pgate",      "vdda",        "vdda"),
     "iref.xmba":      ("nmos", 1.1,  2.0,   1, "bgate",        "bgate",      "bmid1",       "vss"),
     "iref.xmbb":      ("nmos", 1.1,  2.0,   1, "bmid1",        "bgate",      "vss",         "vss"),
@@ -30,8 +31,8 @@ DEVICES = {
     "iref.xmp4":      ("pmos", 8.0,  2.0,   2, "ptail",        "pgate",      "vdda",        "vdda"),
     "iref.xmd1":      ("pmos", 5.0,  1.0,   1, "pmirror",      "bgate",      "ptail",       "ptail"),
     "iref.xmd2":      ("pmos", 50.0, 1.0,  10, "rgate",        "rgate",      "ptail",       "ptail"),
-    "iref.xmm1":      ("nmos", 4.0,  2.0,   2, "pmirror",      "pmirror",    "vss",         "vss"),
-    "iref.xmm2":      ("nmos", 4.0,  2.0,   2, "rgate",        "pmirror",    "vss",         "vss"),
+    "iref.xmm1":      ("nmos", 8.0,  4.0,   2, "pmirror",      "pmirror",    "vss",         "vss"),
+    "iref.xmm2":      ("nmos", 8.0,  4.0,   2, "rgate",        "pmirror",    "vss",         "vss"),
     "iref.xmz1":      ("nmos", 0.3,  0.13,  1, "bgate",        "en_b",       "vss",         "vss"),
     "iref.xmz2":      ("nmos", 0.3,  0.13,  1, "rgate",        "en_b",       "vss",         "vss"),
     "iref.xmz3":      ("nmos", 0.3,  0.13,  1, "pmirror",      "en_b",       "vss",         "vss"),
@@ -64,9 +65,10 @@ DEVICES = {
     "kick.xmkc":      ("nmos", 0.3,  8.0,   1, "kick2",        "fire",       "vss",         "vss"),
     "divider.xmp":    ("pmos", 4.0,  2.0,   1, "vbe",          "pgate",      "vdda",        "vdda"),
     "divider.xms":    ("pmos", 2.0,  0.13,  1, "top",          "en_b",       "vdda",        "vdda"),
-    "divider.xmf":    ("nmos", 8.0,  8.0,   1, "top",          "vbe",        "upper",       "upper"),
-    "divider.xmu":    ("nmos", 8.0,  8.0,   1, "upper",        "upper",      "vdiv",        "vdiv"),
-    "divider.xml":    ("nmos", 8.0,  8.0,   1, "vdiv",         "vdiv",       "vss",         "vss"),
+    "divider.xmfa":   ("nmos", 17.6, 8.0,   2, "top",          "vbe",        "fmid",        "upper"),
+    "divider.xmfb":   ("nmos", 17.6, 8.0,   2, "fmid",         "vbe",        "upper",       "upper"),
+    "divider.xmu":    ("nmos", 8.8,  8.0,   1, "upper",        "upper",      "vdiv",        "vdiv"),
+    "divider.xml":    ("nmos", 8.8,  8.0,   1, "vdiv",         "vdiv",       "vss",         "vss"),
     "ptat.xt1":       ("pmos", 8.0,  2.0,   2, "tail1",        "pgate",      "vdda",        "vdda"),
     "ptat.xa1":       ("pmos", 8.0,  2.0,   2, "mirror1",      "vdiv",       "tail1",       "tail1"),
     "ptat.xb1":       ("pmos", 92.0, 2.0,  23, "step",         "step",       "tail1",       "tail1"),
@@ -103,10 +105,10 @@ PORTS = ["vdda", "vss", "en", "vref", "ibias_ramp", "ibias_comp"]
 # PTAT pairs are single fingers at one pitch, so that every finger of a pair
 # sees the same diffusion and neighbours.
 ROWS = [
-    ["divider.xmf", "divider.xmu", "divider.xml", "divider.xq",
+    ["divider.xmfa", "divider.xmfb", "divider.xmu", "divider.xml", "divider.xq",
      "kick.xmka", "kick.xmkb", "kick.xmkc"],
     ["iref.xmc1", "iref.xmc3", "iref.xmc2", "iref.xmo1", "iref.xmn3", "iref.xmo2",
-     "iref.xmm1:1", "iref.xmm2:1", "iref.xmm2:1", "iref.xmm1:1", "iref.xmn2", "iref.xmn1",
+     "iref.xmm1:1", "iref.xmm2:1", "iref.xmm2:1", "iref.xmm1:1", "iref.xmn2c", "iref.xmn2", "iref.xmn1",
      "iref.xmra", "iref.xmrb", "iref.xmba", "iref.xmbb", "iref.xmbc", "iref.xmbd"],
     ["ptat.xm1a:1", "ptat.xm1b:1", "ptat.xm1b:1", "ptat.xm1a:1",
      "ptat.xm2a:1", "ptat.xm2b:1", "ptat.xm2b:1", "ptat.xm2a:1",
@@ -262,8 +264,9 @@ def isolated_nmos(cell, x, name):
     tap_w = 1.0
 
     # well inside the ring: the device, its gate contact below and a body tap
-    inner_w = ISO_MARGIN + (l + 0.68) + ISO_MARGIN + tap_w + ISO_MARGIN
-    inner_h = 3 * ISO_MARGIN + w
+    device = extent(layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)}), "Activ")
+    inner_w = ISO_MARGIN + device.width() + ISO_MARGIN + tap_w + ISO_MARGIN
+    inner_h = 3 * ISO_MARGIN + device.height()
     box_x, box_y = x + 1.05, -2 * ISO_MARGIN
     isolbox = layout.create_cell("isolbox", "SG13_dev", {"w": um(inner_h + 2.1), "l": um(inner_w + 2.1),
                                                          "cont_ring": "O"})

@@ -17,7 +17,7 @@ xref   vdda 0 en vref ibr ibc sopra_ref
 xlr    ibr ibr vdda vdda sg13_lv_pmos w=2u l=4u
 xlc    ibc ibc vdda vdda sg13_lv_pmos w=2u l=4u
 
-* Three copies of the reference, each with one loop opened by a probe:
+* Four copies of the reference, each with one loop opened by a probe:
 * vprobe in series from the driving node to the sensing node, iprobe into
 * the sensing node. Every other pair of ports is joined as in sopra_ref.
 xcore  vdda 0 en vref_c vref_c ibr_c ibc_c pgate_c pdiode_c rgate_c rgate_c step_c step_c sopra_ref_core
@@ -32,6 +32,10 @@ xsecond vdda 0 en vref_s vsense_s ibr_s ibc_s pgate_s pgate_s rgate_s rgate_s st
 vps    vsense_s vref_s dc 0 ac 0
 ips    0 vsense_s dc 0 ac 0
 
+xrgate vdda 0 en vref_r vref_r ibr_r ibc_r pgate_r pgate_r rgate_r rsense_r step_r step_r sopra_ref_core
+vpr    rsense_r rgate_r dc 0 ac 0
+ipr    0 rsense_r dc 0 ac 0
+
 * loads as in the circuit: bias loads and the mux and comparator on vref
 xlr_c ibr_c ibr_c vdda vdda sg13_lv_pmos w=2u l=4u
 xlc_c ibc_c ibc_c vdda vdda sg13_lv_pmos w=2u l=4u
@@ -39,14 +43,20 @@ xlr_f ibr_f ibr_f vdda vdda sg13_lv_pmos w=2u l=4u
 xlc_f ibc_f ibc_f vdda vdda sg13_lv_pmos w=2u l=4u
 xlr_s ibr_s ibr_s vdda vdda sg13_lv_pmos w=2u l=4u
 xlc_s ibc_s ibc_s vdda vdda sg13_lv_pmos w=2u l=4u
+xlr_r ibr_r ibr_r vdda vdda sg13_lv_pmos w=2u l=4u
+xlc_r ibc_r ibc_r vdda vdda sg13_lv_pmos w=2u l=4u
 xtgn  vref_s vdda mux_s 0    sg13_lv_nmos w=1u l=0.13u
 xtgp  vref_s 0    mux_s vdda sg13_lv_pmos w=2u l=0.13u
 xcin  tail_source mux_s tail_source tail_source sg13_lv_pmos w=3u l=3u
-vtail tail_source 0 0.75
 xcw   mux_s 0 cparasitic c=5f
+xtgn_r vref_r vdda mux_r 0    sg13_lv_nmos w=1u l=0.13u
+xtgp_r vref_r 0    mux_r vdda sg13_lv_pmos w=2u l=0.13u
+xcin_r tail_source mux_r tail_source tail_source sg13_lv_pmos w=3u l=3u
+xcw_r  mux_r 0 cparasitic c=5f
+vtail tail_source 0 0.75
 
 * live operating point, not the zero-current one
-.nodeset v(xref.pgate)=0.8 v(pgate_c)=0.8 v(pgate_f)=0.8 v(pgate_s)=0.8
+.nodeset v(xref.pgate)=0.8 v(pgate_c)=0.8 v(pgate_f)=0.8 v(pgate_s)=0.8 v(pgate_r)=0.8
 
 .control
 * operating point of the opened copies against the closed reference
@@ -54,19 +64,23 @@ op
 let shift_core_uv   = (v(vref_c) - v(vref))*1e6
 let shift_first_uv  = (v(vref_f) - v(vref))*1e6
 let shift_second_uv = (v(vref_s) - v(vref))*1e6
-echo "vref shift of the opened copies, uV: $&shift_core_uv $&shift_first_uv $&shift_second_uv"
+let shift_rgate_uv  = (v(vref_r) - v(vref))*1e6
+echo "vref shift of the opened copies, uV: $&shift_core_uv $&shift_first_uv $&shift_second_uv $&shift_rgate_uv"
 
 * run 1: voltage probes on, run 2: current probes on
 alter @vpc[acmag] = 1
 alter @vpf[acmag] = 1
 alter @vps[acmag] = 1
+alter @vpr[acmag] = 1
 ac dec 20 1 1g
 alter @vpc[acmag] = 0
 alter @vpf[acmag] = 0
 alter @vps[acmag] = 0
+alter @vpr[acmag] = 0
 alter @ipc[acmag] = 1
 alter @ipf[acmag] = 1
 alter @ips[acmag] = 1
+alter @ipr[acmag] = 1
 ac dec 20 1 1g
 
 * loop gain from both runs at each probe: sense node, drive node, probe
@@ -121,5 +135,22 @@ meas ac unity_second when loopmag_second=1 fall=1
 meas ac phase_second find loopphase_second at=unity_second
 let margin_second = 180 + phase_second
 echo "phase_margin_deg = $&margin_second"
+
+* loop of the generator raising the gate of MR
+let vsense1 = ac1.v(rsense_r)
+let vdrive1 = ac1.v(rgate_r)
+let iprobe1 = -ac1.i(vpr)
+let vsense2 = ac2.v(rsense_r)
+let iprobe2 = -ac2.i(vpr)
+let gain = (vdrive1*iprobe2 - vsense2*iprobe1)/(vsense2*iprobe1 - vsense1*iprobe2)
+let zload = vsense1/iprobe1
+let zsource = -vsense2*(1 + gain)/iprobe2
+let loopgain_rgate = gain*zload/(zload + zsource)
+let loopmag_rgate = mag(loopgain_rgate)
+let loopphase_rgate = cph(loopgain_rgate)*180/pi
+meas ac unity_rgate when loopmag_rgate=1 fall=1
+meas ac phase_rgate find loopphase_rgate at=unity_rgate
+let margin_rgate = 180 + phase_rgate
+echo "phase_margin_deg = $&margin_rgate"
 .endc
 .end

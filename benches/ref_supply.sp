@@ -7,9 +7,10 @@ sopra_ref line regulation, PSRR and output noise
 .param supply = {vdd}
 
 * supply with an AC source for PSRR and noise, enable through 1 kOhm:
-* high for the operating point, a rising edge at 1 us in each transient
+* high for the operating point, a rising edge at 1 us in each transient,
+* at the level of the stepped supply
 vdd  vdda 0 dc {supply} ac 1
-ven  en_source 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
+ven  en_source 0 dc {supply} pwl(0 0 1u 0 1.001u {supply})
 ren  en_source en 1k
 
 * device under test

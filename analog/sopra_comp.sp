@@ -12,19 +12,19 @@ XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against le
 * delayed enable for the output clamp
 * The first stage starts with d2 ahead of d1; the clamp holds out low until it settles.
 * 16 um in all: two in series keeps each within the model's 10 um
-XMdlya dly_m en_b  vdda  vdda  sg13_lv_pmos w=0.15u l=8u  $ weak pull-up: clamp released about 0.3 us after en
-XMdlyb en_d  en_b  dly_m vdda  sg13_lv_pmos w=0.15u l=8u  $ weak pull-up, lower half
-XMdlyn en_d  en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ clamp back on at once in power-down
+XMdlya dly_m en_b  vdda  vdda  sg13_lv_pmos w=0.15u l=8u  $ weak pull-up: clamp released about 0.2 us after en
+XMdlyb en_d  en_b  dly_m vdda  sg13_lv_pmos w=0.15u l=8u
+XMdlyn en_d  en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 XCdly  en_d  vss   cap_cmim w=8u l=8u  $ 96 fF sets the delay; a MIM cap has no gate leakage
 
 * bias input behind the enable switch
-XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.53 V at slow_cold; 0.5 nA leakage at 85 C
-XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirrors off in power-down
-XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u  $ same size as the tail: 1:1
+XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.57 V at slow_cold; 0.5 nA leakage at 85 C
+XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u
+XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u  $ long L for matching; the tail mirrors it 1.5:1
 
 * tail and input pair, bodies on the common source
-XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u  $ 1.5 x bias: 390 nA tail for speed
-XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u  $ twice the width: built-in offset, 30 mV at 27 C
+XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u  $ 1.5 x bias: 490 nA tail for speed
+XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u  $ twice the width: built-in offset, 32 mV at 27 C
 XMinn  d2    inn   tail  tail  sg13_lv_pmos w=3u l=3u  $ 9 um2 against mismatch
 
 * NMOS mirror load
@@ -33,16 +33,16 @@ XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ matched to the diode si
 
 * second stage
 XMcs   cs_s  d2    vss   vss   sg13_lv_nmos w=0.5u l=1u  $ small gate on d2; trips within 6 mV of d1
-XMcsen o1    en    cs_s  vss   sg13_lv_nmos w=0.5u l=0.13u  $ cascode on XMcs while on; open in power-down against leakage
-XMsrc  o1    pbias vdda  vdda  sg13_lv_pmos w=0.2u l=1u  $ about 100 nA; short L: low resistance, fast o1
+XMcsen o1    en    cs_s  vss   sg13_lv_nmos w=0.5u l=0.13u
+XMsrc  o1    pbias vdda  vdda  sg13_lv_pmos w=0.2u l=1u  $ about 140 nA; short L: low resistance, fast o1
 
 * output inverter
 XMinvp out   o1    vdda  vdda  sg13_lv_pmos w=0.3u l=0.3u  $ small gate on o1, low leakage
 XMinvn out   o1    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ small gate on o1, shortest L leaks least
 
 * power-down clamps
-XMpo   o1    en_d  vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ out low in power-down and at start, low leakage
-XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ second stage off in power-down, shortest L leaks least
+XMpo   o1    en_d  vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ low leakage
+XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ shortest L leaks least
 
 * wire loads
 XCwenb  en_b  vss cparasitic c=2f

@@ -69,10 +69,13 @@ test: ctrl ctrl_verilator layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# block benches once at the crossing corners, outside CI
+# block benches once at the crossing corners, outside CI; then the branch
+# currents with 30 mismatch samples at the crossings at -40 C, one corner
+# at a time on two cores
 CROSS_CONFIG  := sweeps/crossings.toml
 CROSS_CORNERS := slow_cold fast_hot_low fast_cold_wcs slow_hot_bcs slow_fast_cold fast_slow_cold
 CROSS_BENCHES := ref_startup ref_tempco ref_branches ref_loops ground_crossing power_down
+CROSS_COLD    := slow_cold fast_cold_wcs slow_fast_cold fast_slow_cold
 
 crossings: ctrl layout
 	@for corner in $(CROSS_CORNERS); do \
@@ -82,7 +85,14 @@ crossings: ctrl layout
 	            --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1 & \
 	    done; wait; \
 	done
+	@for corner in $(CROSS_COLD); do \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) ref_branches --corner $$corner --samples 30 -j 2 \
+	        --out build/crossings/$$corner/ref_branches_mismatch \
+	        > build/crossings/$$corner/ref_branches_mismatch.log 2>&1 \
+	        || echo "ref_branches mismatch at $$corner failed a row, see its log"; \
+	done
 	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings_table.rst
+	$(PYTHON) scripts/crossings_table.py --branches build/crossings > doc/crossings_branches.rst
 
 # whole conversion with 10 fixed seeds at typical, outside CI; one fraction
 # at a time, since a starved conversion passes signoff's 30 minutes

@@ -43,8 +43,9 @@ xcw  mux_out 0 cparasitic c=5f
 .save @n.xdut.xptat.xa2.nsg13_lv_pmos[ids]
 .save @n.xdut.xptat.xb2.nsg13_lv_pmos[ids]
 
-* a 10 ns step limit: the npn13G2 stalls at start-up when cold
-.tran 20n 15u 0 10n
+* a 5 ns step limit: the npn13G2 stalls at start-up when cold (at 10 ns,
+* one mismatch sample of 30 at fast_cold_wcs)
+.tran 20n 15u 0 5n
 
 .control
 run
@@ -81,6 +82,17 @@ let branches[13] = second_out[length(second_out)-1]
 print branches
 let divider_na = branches[9]
 let min_branch_na = vecmin(branches)
+
+* name of the smallest branch, for the crossings table
+set names = ( core_left core_right bias raise_in raise_out sink_gate sink_ramp sink_comp
++ npn divider first_in first_out second_in second_out )
+let index = 0
+foreach name $names
+  if branches[index] eq min_branch_na
+    echo "smallest branch: $name"
+  end
+  let index = index + 1
+end
 
 * settled supply current of the core
 let idd = -i(vdd)

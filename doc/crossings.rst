@@ -83,3 +83,22 @@ the blind zone of the mux step stays under 0.9 LSB. The largest powered-down cur
 pass of these runs, are in doc/failures.rst (section 1.13).
 
 .. include:: crossings_table.rst
+
+3. Smallest branch under mismatch
+=================================
+
+Every branch of the reference must carry at least 200 nA, and the spread of the smallest branch
+under mismatch is widest at -40 C. ``make crossings`` therefore also runs ref_branches with 30
+fixed mismatch samples at each of the four crossings at -40 C: slow_cold, fast_cold_wcs,
+slow_fast_cold and fast_slow_cold. As in section 2, ref_branches probes the schematic of the
+reference core. At slow_cold, the sign-off configuration judges the same figure in three rows:
+every sample at least 200 nA, the mean minus three sigma at least 200 nA, and the sigma, which
+is printed.
+
+The following table gives, for each crossing, the samples that gave a value out of 30, the
+least smallest branch with the branch that carried it and its sample number, the mean and the
+sigma of the smallest branch over the samples, and the mean minus three sigma. Its last column
+lists every sample whose smallest branch is under 200 nA, with its current and the branch that
+carried it; the reason for each such branch is given after the table.
+
+.. include:: crossings_branches.rst

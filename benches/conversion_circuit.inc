@@ -7,8 +7,11 @@
 * supplies, powered up in 100 ns
 * The reference's npn13G2 with self-heating fails the operating point at
 * zero current and -40 C, so the run starts from 0 V (uic) and ramps up.
-Vdda  vdda 0 PWL(0 0 100n {vdd})
-Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vdda       vdda       0 PWL(0 0 100n {vdd})
+Vddd       vddd       0 PWL(0 0 100n {vddd})
+
+* macro's vddd on its own source, for the energy of a conversion
+Vddd_macro vddd_macro 0 PWL(0 0 100n {vddd})
 
 * 8 MHz clock, 2 ns edges through 1 kOhm into a kit buffer
 Vclk    clk_source 0 PULSE(0 {vddd} 10n 2n 2n 60.5n 125n)
@@ -30,7 +33,7 @@ Rvin    vin_source vin 10k                          $ sensor source impedance
 Vfraction fraction_node 0 {fraction}
 
 * macro
-Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
+Xadc vdda vddd_macro 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
 + sopra_adc
 
 * controller
@@ -65,7 +68,8 @@ Rvalid valid valid_late 100k                        $ 100 ns time constant
 Cvalid valid_late 0 1p
 
 .control
-save vdda#branch start valid valid_late overflow fraction_node vddd
+save vdda vdda#branch vddd_macro vddd_macro#branch start en_in valid valid_late overflow
++ fraction_node vddd
 + c7 c6 c5 c4 c3 c2 c1 c0
 + n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0
 + n1_10 n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
@@ -89,35 +93,53 @@ let valid_end    = v(valid)[last] gt 0.5
 let overflow_end = v(overflow)[last] gt 0.5
 let fraction     = v(fraction_node)[0]
 let half_vddd    = v(vddd)[last] / 2
+echo "stamps n0 $&n0 n1 $&n1 n2 $&n2, code $&code, valid $&valid_end, overflow $&overflow_end"
 
 * crossings in order, or a range-end copy
 let converted = valid_end * (1 - overflow_end) * (n0 lt n2) * (n0 le n1) * (n1 le n2)
-
-meas tran start_time when v(start)=$&half_vddd rise=1
-meas tran valid_time when v(valid)=0.5 rise=1
-let first_code_us = (valid_time - start_time) * 1e6
-
-let ideal = 256 * fraction
-if ideal gt 255
-  let ideal = 255
-end
-let error_lsb = code - ideal
-
-* n1 against the nominal stamps of the typical corner at fraction 0.5
-let n0_nominal    = 68
-let range_nominal = 749
-let raw_error_lsb = 256 * (n1 - n0_nominal) / range_nominal - ideal
-
-let reference_counts = (n2 - n0) / 2
-
-meas tran vdda_mean avg vdda#branch from=$&start_time to=$&valid_time
-let active_ua = -vdda_mean * 1e6
-
-echo "stamps n0 $&n0 n1 $&n1 n2 $&n2, code $&code"
 echo "converted = $&converted"
-echo "first_code_us = $&first_code_us"
-echo "error_lsb = $&error_lsb"
-echo "raw_error_lsb = $&raw_error_lsb"
-echo "reference_counts = $&reference_counts"
-echo "active_ua = $&active_ua"
+
+* A failed meas keeps its old value: the figures from the times and stamps
+* are printed only with valid high at the end, the code errors only
+* without overflow, so that their rows otherwise fail as not measured.
+if valid_end
+  meas tran start_time when v(start)=$&half_vddd rise=1
+  meas tran valid_time when v(valid)=0.5 rise=1
+  let first_code_us = (valid_time - start_time) * 1e6
+
+  * supply current and energy, from the controller's en to valid
+  meas tran en_time when v(en_in)=$&half_vddd rise=1
+  meas tran vdda_mean avg vdda#branch from=$&en_time to=$&valid_time
+  let active_ua = -vdda_mean * 1e6
+  let supply_power = -(v(vdda)*vdda#branch + v(vddd_macro)*vddd_macro#branch)
+  meas tran energy integ supply_power from=$&en_time to=$&valid_time
+  let energy_nj = energy * 1e9
+
+  let reference_counts = (n2 - n0) / 2
+
+  echo "first_code_us = $&first_code_us"
+  echo "active_ua = $&active_ua"
+  echo "energy_nj = $&energy_nj"
+  echo "reference_counts = $&reference_counts"
+
+  if overflow_end eq 0
+    let ideal = 256 * fraction
+    if ideal gt 255
+      let ideal = 255
+    end
+    let error_lsb = code - ideal
+
+    * n1 against the nominal stamps of the typical corner at fraction 0.5
+    let n0_nominal    = 68
+    let range_nominal = 749
+    let raw_error_lsb = 256 * (n1 - n0_nominal) / range_nominal - ideal
+
+    echo "error_lsb = $&error_lsb"
+    echo "raw_error_lsb = $&raw_error_lsb"
+  else
+    echo "overflow set: no code error"
+  end
+else
+  echo "valid low at the end: no code error, times or currents"
+end
 .endc

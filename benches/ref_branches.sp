@@ -82,6 +82,17 @@ print branches
 let divider_na = branches[9]
 let min_branch_na = vecmin(branches)
 
+* name of the smallest branch, for the crossings table
+set names = ( core_left core_right bias raise_in raise_out sink_gate sink_ramp sink_comp
++ npn divider first_in first_out second_in second_out )
+let index = 0
+foreach name $names
+  if branches[index] eq min_branch_na
+    echo "smallest branch: $name"
+  end
+  let index = index + 1
+end
+
 * settled supply current of the core
 let idd = -i(vdd)
 meas tran supply avg idd from=13u to=15u

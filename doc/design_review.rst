@@ -230,3 +230,90 @@ synchronisers, the overflow margin, reset in mid-ramp, the codes at 0%, 0.4%, 1.
 99.7%, 100% and 110%, the time from start to valid (92 us at 466 counts, 109 us at the
 specification's 560 counts) and the error budget at 90% (0.91 LSB of quantisation and
 rounding at the fewest counts).
+
+5. Review of the reference's core and divider
+=============================================
+
+The reference's core loop and divider were changed to hold vref against the supply (SOPRA
+design failures, section 4.1). The change was read before it was built, against the
+specification and a description of the changed design alone, by calculation from the kit's
+model cards and by small operating-point, DC and AC runs of a circuit rebuilt from that
+description. A second reading covered an addendum with the final sizes and a capacitor on the
+npn node. The table lists the faults and risks found. The figures in the last column are from
+signoff sim runs of the final design, with the reference extracted from its layout except in
+ref_branches and ref_loops, which read its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The temperature coefficient at typical had no figure: the run at -40 C stopped with
+       'timestep too small' in the npn13G2, which the description put down to self-heating,
+       where the model's thermal resistance gives microkelvins at 0.2 uW.
+     - Misses a stated requirement
+     - The stall is numerical. The branch and tempco benches limit the time step to 5 ns,
+       and every run completes (finding 27).
+     - tc_ref and tc_ref_typical at the three corners, tc_ref_mismatch with 30 samples
+   * - 21
+     - The tempco figures at slow_cold and fast_hot could not be traced to the divider as
+       described (8.8 um against 8 um devices shift the divider's slope by about 6 uV/K).
+     - Risk
+     - Every figure was taken again on the final netlist.
+     - tc_ref at the three corners (extracted)
+   * - 22
+     - With xmn1 at W/L 10 and L = 2 um, VGS(xmn1) is about 35 mV (1.1 VT) at fast_hot, so the
+       diode leaves saturation and MR's VDS follows xmn1's threshold instead of K.
+     - Margin
+     - xmn1 and xmn2 at a quarter of that W/L (10u/4u and 80u/4u, K = 8). VGS(xmn1) is 70 mV
+       at fast_hot, 153 mV at typical and 244 mV at slow_cold (schematic operating point).
+     - ref_branches at the three corners
+   * - 23
+     - The core current's lowest corner may move to fast and cold, about 10% above the floor.
+     - Risk
+     - The core carries 278 nA and the least branch 264 nA at ff, 1.08 V, -40 C (schematic).
+     - ref_branches with 30 samples at the -40 C crossings in ``make crossings``
+   * - 24
+     - The ramp's span follows the core current, whose level moves by -5 to +29% against the
+       previous design at the three corners.
+     - Risk
+     - The span was measured at 363 to 396 counts at the three corners, inside 256 to 560.
+     - ramp_counts, span_mismatch at slow_cold and fast_hot with 30 samples
+   * - 25
+     - Stability and start-up of the changed loops were not shown, and the gate of xmn2's
+       cascode adds load to rgate.
+     - Risk
+     - Every loop is opened at the three corners, the generator around MR included.
+     - ref_loops (four loops), ref_startup, ref_restart
+   * - 26
+     - The description gave MR's VDS as n*VT*ln K, where the body of xmn2 at vss makes it
+       VT*ln K plus the triode and DIBL terms, and a VSG of 0.55 V at slow_cold, where the
+       model gives 0.45 V.
+     - Wording
+     - Corrected in the device comments.
+     - None needed
+   * - 27
+     - The capacitor first added on vbe against the solver stall neither removed the overshoot
+       of vbe during the kick (0.687 V with and without it at typical) nor had another
+       electrical reason, so its runs completing was a side effect.
+     - Risk
+     - The capacitor was dropped, and the 5 ns step limit carries the runs instead.
+     - branch_floor_mismatch, branch_floor_3sigma and tc_ref_mismatch, whose runs all complete
+   * - 28
+     - The phase margins quoted were from an earlier size, and the generator loop around MR
+       had none.
+     - Misses a stated requirement
+     - ref_loops opens all four loops on the final netlist.
+     - ref_loops at the three corners
+
+Checked without a fault: the headroom of xmn2, xmn2c and the npn's feed at slow_cold and
+fast_hot (xmn2's VDS 0.12 V, six VT, at slow_cold), start-up from the zero state with no new
+stable state from the cascode, the small-signal gain of the core loop (0.61 to 0.66), the pole
+of the cascode's node (about 14 MHz), the mismatch of the K = 8 pair, the division ratio and its
+temperature slope, power-down leakage, and the active current. Not checked in the reading: the
+full netlist, mismatch at fast_hot, the sf and fs corners and the layout.

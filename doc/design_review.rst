@@ -317,3 +317,66 @@ stable state from the cascode, the small-signal gain of the core loop (0.61 to 0
 of the cascode's node (about 14 MHz), the mismatch of the K = 8 pair, the division ratio and its
 temperature slope, power-down leakage, and the active current. Not checked in the reading: the
 full netlist, mismatch at fast_hot, the sf and fs corners and the layout.
+
+6. Review of the macro's power-down
+===================================
+
+The macro's own logic and two leaking devices of the reference were changed to bring the sleep
+current, vdda and the macro's vddd with ``en`` low, under 50 nA at fast_hot. A PMOS header
+removes vddd from the step register and the macro's output and enable buffers while ``en`` is
+low, NMOS clamps hold every line that leaves the switched rail low, the divider's switch is
+longer and the kick's inverter has a stacked pull-down. The change was read before it was
+built, against the specification and a description of the changed design alone, by
+calculation and by small transient and DC runs of the kit's cells and devices. No fault blocked
+the change. The table lists what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The divider's switch and the kick's stack are devices of the drawn reference, and the
+       extracted figures of the description came from the signed-off netlist edited by text.
+     - Risk
+     - Both are drawn in the reference's layout, which is checked by DRC and LVS again, and
+       every extracted figure is taken on the new extraction.
+     - sopra_ref.toml (DRC, LVS, tc_ref_extracted); ref_startup, ref_restart, tc_ref_mismatch
+   * - 30
+     - Two short NMOS in series are weaker than the old 0.15 um by 1 um device near the armed
+       inverter's switching point (56 nA against 773 nA at a gate of 0.4 V, typical), so the
+       threshold moves up and the kick lasts 7 to 16% longer, where the description said
+       stronger.
+     - Risk
+     - The comments say so. The kick still starts the reference at every corner.
+     - ref_startup, ref_restart at the three corners; the kick_gate_grounded fault
+   * - 31
+     - While on, the switched logic rail dips to about 1.02 V at ff, 1.08 V, 85 C during the
+       comparator's slow edge, below the 1.08 V at which the kit characterises its slowest
+       cells.
+     - Margin
+     - Recorded. The stamps are unchanged at the corners run, and no second edge was seen on
+       the step clock.
+     - conversion at the three corners, range_limits
+   * - 32
+     - The inrush at wake is 0.80 mA at ff, 1.32 V, -40 C for about 2 ns (1.3 pC), not the
+       0.64 mA stated for fast_hot.
+     - Margin
+     - Given in the datasheet for the chip's vddd planning.
+     - None
+   * - 33
+     - The divider's switch at 2 um by 1 um drops 12.1 mV at ss, 1.08 V, 85 C at 1.32 uA,
+       taken from the divider's headroom at the lowest supply.
+     - Margin
+     - Recorded; the divider's current and the reference hold at the crossings.
+     - ref_branches and ref_startup at the crossings of ``make crossings``
+
+Checked without a fault: the sleep sum recomputed from single-device leakages (about 30 nA),
+the header's drop and the decap's need (230 mV without it), every boundary net while off,
+waking and on, the wake and power-down at one clock edge, and the floating mux output while
+off. Not checked in the reading: mismatch, the crossings at macro level and the layout of the
+switched rail.

@@ -35,15 +35,20 @@ xmz3 pmirror en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down
 xmz5 ngate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage
 
 * bias sinks, cascoded against the drain voltage of the loads
-xmp5 cgate   pgate   vdda    vdda sg13_lv_pmos w=4u   l=2u           $ mirror unit
-xmc3 cgate   cgate   sgate   vss  sg13_lv_nmos w=4u   l=4u           $ cascode bias, same as the sinks
-xmn3 sgate   sgate   vss     vss  sg13_lv_nmos w=4u   l=4u           $ 16 um2 for matching
-xmc1 ibias_ramp cgate casc1  vss  sg13_lv_nmos w=4u   l=4u           $ cascode, copy of xmc3
-xmo1 casc1   sgate   sink1   vss  sg13_lv_nmos w=4u   l=4u           $ copy of xmn3
-xms1 sink1   en      vss     vss  sg13_lv_nmos w=1u   l=0.13u        $ series switch, stacks the leakage
-xmc2 ibias_comp cgate casc2  vss  sg13_lv_nmos w=4u   l=4u           $ cascode, copy of xmc3
-xmo2 casc2   sgate   sink2   vss  sg13_lv_nmos w=4u   l=4u           $ copy of xmn3
-xms2 sink2   en      vss     vss  sg13_lv_nmos w=1u   l=0.13u        $ series switch, stacks the leakage
-xmz4 cgate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage
-xmz6 sgate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down, small leakage
+* The sinks run in weak inversion, where only area lowers their mismatch,
+* so each is a series pair of 8 um devices within the model's range.
+xmp5  cgate      pgate  vdda   vdda sg13_lv_pmos w=5.95u l=3u           $ 18 um2 for 1% matching, W for 1:1 with xmp1
+xmc3  cgate      cgate  sgate  vss  sg13_lv_nmos w=4u    l=4u           $ 16 um2: its mismatch moves only VDS
+xmn3  sgate      sgate  smid   vss  sg13_lv_nmos w=8u    l=8u           $ 128 um2 a pair for 1%, settled at release
+xmn3b smid       sgate  vss    vss  sg13_lv_nmos w=8u    l=8u           $ series half of xmn3
+xmc1  ibias_ramp cgate  casc1  vss  sg13_lv_nmos w=4u    l=4u           $ cascode, copy of xmc3
+xmo1  casc1      sgate  omid1  vss  sg13_lv_nmos w=8u    l=8u           $ copy of xmn3
+xmo1b omid1      sgate  sink1  vss  sg13_lv_nmos w=8u    l=8u           $ copy of xmn3b
+xms1  sink1      en     vss    vss  sg13_lv_nmos w=1u    l=0.13u        $ series switch, stacks the leakage
+xmc2  ibias_comp cgate  casc2  vss  sg13_lv_nmos w=4u    l=4u           $ cascode, copy of xmc3
+xmo2  casc2      sgate  omid2  vss  sg13_lv_nmos w=8u    l=8u           $ copy of xmn3
+xmo2b omid2      sgate  sink2  vss  sg13_lv_nmos w=8u    l=8u           $ copy of xmn3b
+xms2  sink2      en     vss    vss  sg13_lv_nmos w=1u    l=0.13u        $ series switch, stacks the leakage
+xmz4  cgate      en_b   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u        $ pull-down, small leakage
+xmz6  sgate      en_b   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u        $ pull-down, small leakage
 .ends sopra_iref

@@ -132,7 +132,7 @@ The controller ``sopra_ctrl`` has the following pins.
      - high from wake-up to the code
    * - ``overflow``
      - out
-     - no reference crossing, or a span under 512 half periods
+     - no reference crossing, or a span under 128 half periods
    * - ``count0``, ``count1``, ``count2`` [10:0]
      - out
      - crossing stamps in half clock periods, for test
@@ -230,8 +230,9 @@ to ``valid`` is the first_code row of section 4.
 If the comparator stays high for 16 clocks with the step state unchanged, the new level had
 already been passed when the mux reached it. The controller then copies the previous stamp and
 steps the register itself, so an input at ground reads 0 and one above the reference reads 255.
-A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 under 512 half
-periods, or a step state that moves backwards ends with code 255 and ``overflow``.
+A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 under 128 half
+periods (64 counts, well below the span of any working part), or a step state that moves
+backwards ends with code 255 and ``overflow``.
 
 6. Curves
 =========

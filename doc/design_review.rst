@@ -221,8 +221,11 @@ fixed in the sequence as built or covered by a run.
      - A dead reference with a 0 V input gives n2 = n1 = n0 and a division of zero by zero,
        with a plausible code and no flag.
      - Margin
-     - A span under 512 half periods ends with the error flag (``overflow``) and code 255.
-     - Controller bench, not built yet
+     - A span under 128 half periods (64 counts) ends with the error flag (``overflow``) and
+       code 255. The floor lies far below the span of any working part, so a part whose span
+       falls under the specification's 256 counts by mismatch still converts.
+     - Controller bench: reference at 0.05 V (span under the floor, overflow) and 0.08 V (over
+       it), and spans of 480 and 1,200 half periods at the three corners, which convert
 
 Checked without a fault: the Johnson sequence and its decode, break-before-make, release and
 the end of the ramp, the forced step against a real edge, metastability of the step

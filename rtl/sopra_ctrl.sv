@@ -31,7 +31,7 @@ module sopra_ctrl (
     localparam int unsigned FORCE_CLOCKS    = 5;
     localparam int unsigned QUOTIENT_BITS   = 9;
     localparam logic [10:0] OVERFLOW_HALVES = 11'd1400;
-    localparam logic [10:0] SPAN_HALVES     = 11'd512;
+    localparam logic [10:0] SPAN_HALVES     = 11'd128;
 
     typedef enum logic [2:0] {
         OFF,
@@ -285,7 +285,7 @@ module sopra_ctrl (
                             quotient  <= {quotient[7:0], 1'b0};
                         end
                     end else begin
-                        // A span under the specification's 256 counts means a dead
+                        // A span under 64 counts, far below any live die, means a dead
                         // reference: flagged. Otherwise round half up, clip at full scale.
                         if (denominator < SPAN_HALVES) begin
                             code     <= 8'd255;

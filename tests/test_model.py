@@ -71,7 +71,7 @@ class TestModel(unittest.TestCase):
 
     def test_doubled_current_keeps_code(self):
         # 24 and 48 nA: spans of 1,250 and 625 half periods, both inside the
-        # controller's 512 to 1,400
+        # controller's 128 to 1,400
         single_current = dict(IDEAL, ramp_current_na=24.0)
         doubled = dict(IDEAL, ramp_current_na=48.0)
         single = ModelRun.results(single_current, FRACTIONS, "single")

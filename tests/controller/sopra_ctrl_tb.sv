@@ -20,7 +20,7 @@ module sopra_ctrl_tb;
 
     // Controller limits, in half periods
     localparam real OVERFLOW_HALVES = 1400.0;
-    localparam real SPAN_HALVES     = 512.0;
+    localparam real SPAN_HALVES     = 128.0;
 
     // Still-high copy: 16 clocks of hold, synchroniser and one clock of
     // listen low, known to a few clocks only
@@ -268,8 +268,9 @@ module sopra_ctrl_tb;
     // Bound on |code - expected|. Each stamp lands within one half period
     // after its edge, so n1 - n0 and n2 - n0 are each off by under one half
     // period, and (n1 - n0) / (n2 - n0) by under 1 / (span - 1) for a ratio
-    // up to 1; the divider's rounding adds half an LSB. With the span of at
-    // least 512 half periods this stays under 1.0 LSB.
+    // up to 1; the divider's rounding adds half an LSB. With a span of at
+    // least 480 half periods, the shortest case of a live die, this stays
+    // under 1.05 LSB.
     function automatic real code_bound(input real span);
         return 0.5 + 256.0 / (span - 1.0) + 0.01;
     endfunction
@@ -442,6 +443,36 @@ module sopra_ctrl_tb;
             else                       high = p[CURRENT];
         end
         current = 0.5 * (low + high);
+    endtask
+
+    // Ramp current that spans the reference in span_halves half periods
+    task automatic current_for_span(input real span_halves, output real current);
+        real low, high;
+        low  = 10.0;
+        high = 500.0;
+        for (int i = 0; i < 60; i++) begin
+            p[CURRENT] = 0.5 * (low + high);
+            expect_conversion(0.5);
+            if (expected_span > span_halves) low  = p[CURRENT];
+            else                             high = p[CURRENT];
+        end
+        current = 0.5 * (low + high);
+    endtask
+
+    // A conversion whose expected span lies on the named side of the span
+    // floor, away from it and from the overflow, so that the case tests
+    // that side: under the floor it must end in overflow, over it convert
+    task automatic check_span(input string name, input bit under, input real input_fraction);
+        begin_case(name);
+        apply_parameters();
+        expect_conversion(input_fraction);
+        if (expected_either || (expected_span < SPAN_HALVES) != under
+                            || expected_overflow != under)
+            fail($sformatf("case set up wrong: expected span %.2f half periods, overflow %0d",
+                           expected_span, expected_overflow));
+        else
+            convert_and_judge(input_fraction);
+        end_case();
     endtask
 
     // Input fraction whose threshold the ramp has just reached at the input step
@@ -657,12 +688,30 @@ module sopra_ctrl_tb;
         p[CURRENT] = reach;
         check_conversion("slow ramp ending a quarter clock after the overflow count", 0.5);
 
-        // Low reference: a span under and over 512 half periods
+        // Low reference: a span under and over 128 half periods
         load_corner(TYPICAL);
-        p[VREF] = 0.2;
-        check_conversion("reference at 0.2 V, span under 512 half periods", 0.5);
-        p[VREF] = 0.25;
-        check_conversion("reference at 0.25 V, span over 512 half periods", 0.5);
+        p[VREF] = 0.05;
+        check_span("reference at 0.05 V, span under 128 half periods", 1'b1, 0.5);
+        p[VREF] = 0.08;
+        check_span("reference at 0.08 V, span over 128 half periods", 1'b0, 0.5);
+
+        // Spans of 240 and 600 counts, beyond the specification's range at both ends
+        for (int corner = 0; corner < CORNERS; corner++) begin
+            load_corner(corner);
+            current_for_span(480.0, reach);
+            p[CURRENT] = reach;
+            check_span($sformatf("%s, span of 480 half periods, at 10%%", corner_name(corner)),
+                       1'b0, 0.1);
+            check_span($sformatf("%s, span of 480 half periods, at 90%%", corner_name(corner)),
+                       1'b0, 0.9);
+            load_corner(corner);
+            current_for_span(1200.0, reach);
+            p[CURRENT] = reach;
+            check_span($sformatf("%s, span of 1,200 half periods, at 10%%", corner_name(corner)),
+                       1'b0, 0.1);
+            check_span($sformatf("%s, span of 1,200 half periods, at 90%%", corner_name(corner)),
+                       1'b0, 0.9);
+        end
 
         // Start
         check_start_held();

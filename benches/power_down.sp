@@ -1,14 +1,16 @@
 SOPRA powered-down supply current
 * ---------------------------------------------------------------------------
-* power_down.sp  -  analog supply current after power down
+* power_down.sp  -  macro supply currents after power down
 * ---------------------------------------------------------------------------
 .include analog/sopra_adc.sp
 
 * supplies, powered up in 100 ns
 * The reference's npn13G2 with self-heating fails the operating point at
 * zero current and -40 C, so the run starts from 0 V (uic) and ramps up.
-Vdda  vdda 0 PWL(0 0 100n {vdd})
-Vddd  vddd 0 PWL(0 0 100n {vddd})
+* The macro's logic has its own vddd source, apart from the bench's loads.
+Vdda  vdda       0 PWL(0 0 100n {vdd})
+Vmacro vddd_macro 0 PWL(0 0 100n {vddd})
+Vddd  vddd       0 PWL(0 0 100n {vddd})
 
 * controller levels as the controller leaves them: wake, ramp on, then off at 30 us
 * The ramp stays in reset and listen low, so the step register rests on ground.
@@ -26,18 +28,23 @@ Evin    vin_source 0 vref 0 0.5
 Rvin    vin_source vin 10k                   $ sensor source impedance
 
 * macro, outputs into kit buffers as on the controller's inputs
-Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
+Xadc vdda vddd_macro 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
 + sopra_adc
 Xload  comp_load  comp_out  vddd 0 sg13g2_buf_1  $ the controller's input load
 Xload0 step0_load step0_out vddd 0 sg13g2_buf_1  $ the controller's input load
 Xload1 step1_load step1_out vddd 0 sg13g2_buf_1  $ the controller's input load
 
 .control
-save vdda#branch vref
+save vdda#branch vmacro#branch vref
 tran 10n 100u 0 200n uic
 meas tran vref_on find v(vref) at=29u
 meas tran vdda_off avg vdda#branch from=80u to=100u
+meas tran vddd_off avg vmacro#branch from=80u to=100u
 let off_na = -vdda_off * 1e9
+let vddd_off_na = -vddd_off * 1e9
+let sleep_na = off_na + vddd_off_na
 echo "off_na = $&off_na"
+echo "vddd_off_na = $&vddd_off_na"
+echo "sleep_na = $&sleep_na"
 .endc
 .end

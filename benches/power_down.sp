@@ -8,9 +8,9 @@ SOPRA powered-down supply current
 * The reference's npn13G2 with self-heating fails the operating point at
 * zero current and -40 C, so the run starts from 0 V (uic) and ramps up.
 * The macro's logic has its own vddd source, apart from the bench's loads.
-Vdda  vdda       0 PWL(0 0 100n {vdd})
-Vmacro vddd_macro 0 PWL(0 0 100n {vddd})
-Vddd  vddd       0 PWL(0 0 100n {vddd})
+Vdda    vdda       0 PWL(0 0 100n {vdd})
+Vmacro  vddd_macro 0 PWL(0 0 100n {vddd})
+Vddd    vddd       0 PWL(0 0 100n {vddd})
 
 * controller levels as the controller leaves them: wake, ramp on, then off at 30 us
 * The ramp stays in reset and listen low, so the step register rests on ground.

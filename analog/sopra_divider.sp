@@ -8,7 +8,7 @@ xmp  vbe     pgate   vdda vdda sg13_lv_pmos w=4u l=2u         $ mirror unit of t
 xq   vbe     vbe     vss  vss  npn13G2 Nx=1                   $ diode-connected, VBE near 0.62 V
 
 * three NMOS of one W/L, each VGS = VBE/3 (upper two in isolated p-wells)
-xms  top     en_b    vdda vdda sg13_lv_pmos w=2u l=0.13u      $ series switch, opens in power-down
+xms  top     en_b    vdda vdda sg13_lv_pmos w=2u l=1u         $ L 1 um: 0.3 nA off at fast_hot; W: at most 12 mV drop at 1.3 uA
 * The follower's drain is at vdda. Two 8 um halves in series halve its output
 * conductance, which moved vdiv by 4 mV/V with one 8 um device.
 xmfa top     vbe     fmid  upper sg13_lv_nmos w=17.6u l=8u ng=2  $ W/L 1.1 as below, upper half

@@ -13,8 +13,13 @@ xmtn timer   en_b    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ fast re-arm
 xct  timer   vss     cap_cmim  w=15u l=15u                    $ timer cap, 340 fF
 
 * armed while the timer is low
-xmsp armed   timer   vdda vdda sg13_lv_pmos w=0.15u l=1u      $ long L: small crossover current
-xmsn armed   timer   vss  vss  sg13_lv_nmos w=0.15u l=1u      $ long L: small crossover current
+* The two short NMOS in series leak 0.16 nA at fast_hot against 6 nA for one
+* 0.15/1 um device, but are weaker near the switching point (56 nA against
+* 773 nA at a gate of 0.4 V, typical): the threshold rises and the kick lasts
+* 7 to 16% longer.
+xmsp  armed       timer vdda        vdda sg13_lv_pmos w=0.15u l=1u     $ long L: small crossover current
+xmsn  armed       timer armed_stack vss  sg13_lv_nmos w=0.15u l=0.13u  $ short L, two in series: least leakage
+xmsn2 armed_stack timer vss         vss  sg13_lv_nmos w=0.15u l=0.13u  $ as xmsn
 
 * fire = en and armed
 xmap fire_b  en      vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ minimum NAND

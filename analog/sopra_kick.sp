@@ -16,7 +16,7 @@ xct  timer   vss     cap_cmim  w=15u l=15u                    $ timer cap, 340 f
 * The two short NMOS in series leak 0.16 nA at fast_hot against 6 nA for one
 * 0.15/1 um device, but are weaker near the switching point (56 nA against
 * 773 nA at a gate of 0.4 V, typical): the threshold rises and the kick lasts
-* 7 to 16% longer.
+* 4% (fast_hot) to 24% (slow_cold) longer.
 xmsp  armed       timer vdda        vdda sg13_lv_pmos w=0.15u l=1u     $ long L: small crossover current
 xmsn  armed       timer armed_stack vss  sg13_lv_nmos w=0.15u l=0.13u  $ short L, two in series: least leakage
 xmsn2 armed_stack timer vss         vss  sg13_lv_nmos w=0.15u l=0.13u  $ as xmsn

@@ -2,6 +2,11 @@
 * conversion_circuit.inc  -  conversion circuit and figures, both controllers
 * ---------------------------------------------------------------------------
 * The including deck sets fraction and the controller's d_cosim model.
+
+* A voltage tolerance of 0.1 uV carries the run through the comparator's slow
+* output edge into the kit buffers, where the default of 1 uV stopped some
+* conversions with 'timestep too small'.
+.options vntol=1e-7
 .include analog/sopra_adc.sp
 
 * supplies, powered up in 100 ns

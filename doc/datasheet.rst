@@ -23,7 +23,9 @@ only.
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
-subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (section 6). The ramp is a
+subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (section 6). The current
+reference's pair is 1:8, with a cascode on its large side, and the divider's top follower is
+twice as long as the lower two, so the reference holds against the supply (section 8). The ramp is a
 cascoded PMOS mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input
 pair with a built-in offset, so the ramp always crosses ground after its release. The offset is
 27 to 36 mV over the three corners in the model bench's block runs of the clean-clone run named
@@ -69,7 +71,8 @@ The analog macro ``sopra_adc`` has the following pins.
      - analog supply, 1.08 to 1.32 V
    * - ``vddd``
      - supply
-     - supply of the macro's logic buffers and step register
+     - supply of the macro's logic buffers and step register; the step register and three
+       buffers are switched off while ``en_in`` is low
    * - ``vss``
      - ground
      - common ground
@@ -234,6 +237,16 @@ A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 un
 periods (64 counts, well below the span of any working part), or a step state that moves
 backwards ends with code 255 and ``overflow``.
 
+While ``en_in`` is low the macro draws only leakage. A PMOS header removes ``vddd`` from the
+step register and from the buffers of ``en_ramp`` and ``listen`` and of the step state, NMOS
+clamps hold their outputs and the mux selects low, and every mux switch is open. The buffer of
+``en``, the buffer of ``ramp_reset`` (which keeps the ramp in reset) and the two buffers on the
+comparator's output stay on ``vddd``. At wake the header charges the switched rail and its
+1 pF decoupling capacitor within 10 ns, while ``ramp_reset`` is still high, so the step
+register comes up cleared. The inrush is up to 0.8 mA for about 2 ns (1.3 pC) at ff, 1.32 V,
+-40 C, from a transient of the kit's cells with the header and decoupling capacitor outside
+CI (SOPRA design review, section 6). The sleep current is the sleep_current row of section 4.
+
 6. Curves
 =========
 
@@ -258,7 +271,7 @@ to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png
 
-The drawn reference, 110 um by 137 um, is shown below. It is made by ``make plots`` with
+The drawn reference, 187 um by 153 um, is shown below. It is made by ``make plots`` with
 ``scripts/plot_layout.py``.
 
 .. image:: sopra_ref_layout.png
@@ -276,8 +289,11 @@ process, supply, temperature and passives, and no block stopped working or misse
 =============================
 
 The reference's line regulation is measured from start-up transients at 1.08 V and 1.32 V at
-each corner's process and temperature, and its supply rejection from .ac at the corner's
-supply. The conversion is ratiometric to the reference only for inputs derived from it, so a
+each corner's process and temperature, with ``en`` following the supply, and its supply
+rejection from .ac at the corner's supply. The line regulation is bound at 7 mV/V by the
+project. The cascode on the current reference's large pair holds its drain against the
+supply, and the divider's top follower, whose drain is at vdda, is twice as long as the lower
+two. The conversion is ratiometric to the reference only for inputs derived from it, so a
 supply step moves the code of an independent input by the reference's change.
 
 The reference's output noise is integrated from 100 Hz to 10 MHz in its own bench. The
@@ -291,6 +307,10 @@ periodic noise analysis.
 9. Figures not met
 ==================
 
-Every row of section 4 is met in the run named there, the stretch rows included, and
-``signoff/pending`` lists no row. A row that is not met, or not measured, would show that
-status in the tables of section 4 and be listed with its reason in ``signoff/pending``.
+One row of section 4 is not met. The ramp's span varies under mismatch with a sigma of 7.3 to
+8.1% of its mean over the three corners, against the project's 4.5%, because the core current of
+the reference sets most of it. Three attempts to lower the core's spread are recorded in SOPRA
+design failures, section 4.3. Every mismatch sample still spans 326 to 440 counts, inside the
+specification's 256 to 560 (span_mismatch), and the controller flags a dead reference only below
+64 counts. The row stands in ``signoff/pending`` with its best figure. A row that is not met, or
+not measured, shows that status in the tables of section 4.

@@ -326,8 +326,7 @@ full netlist, mismatch at fast_hot, the sf and fs corners and the layout.
 
 The macro's own logic and two leaking devices of the reference were changed to bring the sleep
 current, vdda and the macro's vddd with ``en`` low, under 50 nA at fast_hot. A PMOS header
-removes vddd from the step register and the macro's output and enable buffers while ``en`` is
-low, NMOS clamps hold every line that leaves the switched rail low, the divider's switch is
+removes vddd from the step register and three of the macro's buffers while ``en`` is low, NMOS clamps hold every line that leaves the switched rail low, the divider's switch is
 longer and the kick's inverter has a stacked pull-down. The change was read before it was
 built, against the specification and a description of the changed design alone, by
 calculation and by small transient and DC runs of the kit's cells and devices. No fault blocked
@@ -362,8 +361,9 @@ the change. The table lists what it found.
        comparator's slow edge, below the 1.08 V at which the kit characterises its slowest
        cells.
      - Margin
-     - Recorded. The stamps are unchanged at the corners run, and no second edge was seen on
-       the step clock.
+     - The two buffers on the comparator's output stay on the always-on vddd, which they
+       loaded at the slow edge (SOPRA design failures, section 4.13), so the switched rail only
+       carries the step register's own edges.
      - conversion at the three corners, range_limits
    * - 32
      - The inrush at wake is 0.80 mA at ff, 1.32 V, -40 C for about 2 ns (1.3 pC), not the

@@ -7,8 +7,9 @@ SOPRA design failures
 ======================
 
 Each failure below was met in simulation of the schematic while the first circuit was built,
-while its corners and mismatch were closed, or while the model, the controller's benches and
-its flow were built (section 3).
+while its corners and mismatch were closed, while the model, the controller's benches and
+its flow were built (section 3), or while the circuit was repaired after the review of the
+signed-off design (section 4).
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -272,3 +273,138 @@ The first reference noise of the comparator noise run was taken at the mux outpu
 selects ground there, and read 6.4 uV against 141 uV at vref. It is now taken at vref, with the
 mux and the comparator on it.
 
+4. Review repairs
+=================
+
+4.1 Core current moving with the supply
+---------------------------------------
+vref moved 19.6 to 27.7 mV/V with the supply. An AC analysis of the reference at typical, with
+each device's drain-conductance term taken against its current, showed the core current moving
+about 72%/V, VBE about 20 mV/V, and the PTAT followers following their tails. The dominant term
+was xmn2, whose drain follows vdda and whose gds/Id was 0.58 /V at L = 1 um; the loop between
+MR and MB amplified it by about 2.3, since MR's VDS was only 36 mV with K = 2. A second term was
+the divider's top follower, whose drain is also at vdda (gds/Id 0.27 /V at 8 um), which added
+about 4 mV/V to vdiv beyond VBE/3. The pair is now K = 8 at L = 4 um with a cascode on xmn2
+(gate on rgate), and the follower is two 8 um halves in series. The line regulation is 3.7 to
+5.8 mV/V on the extracted reference (ref_supply, the three corners).
+
+4.2 Floating cascode gates in a scratch deck
+-------------------------------------------
+The first scratch runs of an ideal cascode on xmn2 and on the PMOS mirrors showed no gain or a
+loss. The bias sources were named at the top level while the cascodes sat inside the
+subcircuit, where the same names were new local nodes, so every cascode gate floated. With the
+nodes declared global the ideal cascode on xmn2 alone brought vref to 6.2 mV/V.
+
+4.3 Core current against the span's spread
+------------------------------------------
+Three attempts to bring the core current's mismatch spread, which the ramp's span follows,
+down to the level that a span sigma of 4.5% needs were made on the schematic (ref_branches,
+30 samples at typical), and none reached it:
+
+- K = 8 with the cascode (the design above, with MR at 1.85 um): 6.2% against about 9% before.
+  Runs with mismatch on one group of devices at a time gave 2.8% from xmp1 and xmp2, 3.2% from
+  the generator (xmd1, xmd2, xmm1, xmm2, xmp4), 2.5% from MB, 1.7% from MR, 1.4% from xmp3 and
+  1.2% from xmn1, xmn2 and xmn2c.
+- Every core device at four times its area at the same W/L (xmp1 to xmp4 at L = 4 um, MB units
+  2.2 um by 4 um, MR as four 3.7 um by 6.5 um devices, xmd1 and xmd2 at L = 2 um): 4.9%, but at
+  196 nA. Widened for 314 nA, MR brought tc_ref to 81 to 95 ppm/C, because the PTAT followers
+  move toward moderate inversion. With only xmp1, xmp2, xmp4 and the generator pair at four times
+  their area and MR at 2.1 um (355 nA), the spread was 6.0%.
+- MB at twice its length, for more gate drive on MR: 6.7%, with tc_ref at 65 to 108 ppm/C.
+
+The design keeps the first attempt with xmm1 and xmm2 enlarged (6.6% at typical). The span's
+sigma stays a pending row with its best figure.
+
+4.4 Time step at start-up with the conditioned core
+---------------------------------------------------
+With the new core one mismatch sample of ref_branches at typical, and the typical tempco run at
+-40 C with one divider size, stopped with 'timestep too small' in the npn13G2 about 0.2 us
+after enable, while the kick drove vbe to 0.69 V. A 340 fF capacitor on vbe let those runs
+finish, but it neither removed the overshoot nor has another electrical reason, so it was not
+kept. The branch and tempco benches now limit the time step to 5 ns, and every sample completes.
+
+4.5 Equal-L ramp mirror with unequal fingers
+--------------------------------------------
+With both sides of the ramp mirror at L = 10 um, the input at 12.75 um in two fingers against
+an output of 1.5 um in one gave a current ratio of 7.6 instead of 8.5, from the narrow-width
+effect (scratch run of the schematic). Both sides now have fingers of 1 um, 17 against 2.
+
+4.6 Sinks leaving triode at the ramp's enable
+---------------------------------------------
+With the bias sinks as series pairs of 10 um by 10 um devices, their outputs left triode when
+the ramp was enabled and kicked sgate by 0.9 mV, so the ramp current was still 1.1% high at
+25.5 us, just after release, at slow_cold (scratch run of the schematic). Pairs of 8 um by 8 um
+settle to 0.23% by 25.5 us and fully by 30 us.
+
+4.7 Bias mirror unit at a longer length
+---------------------------------------
+The sink's PMOS mirror unit xmp5 at 8 um by 4 um in two fingers carried 4.9% more than xmp1,
+from its longer L and narrower fingers. At 5.95 um by 3 um in one finger it is within 0.1% of
+the former current.
+
+4.8 Stalled sample read as a branch current
+-------------------------------------------
+A mismatch sample of ref_branches at fast_cold_wcs stopped with 'timestep too small' in the
+npn13G2 at 1.196 us, and the voided run still printed min_branch_na = 1867 from the point where
+it stopped. The branch bench now limits its time step to 5 ns (section 4.4), and the crossings
+script ignores any run whose log shows an ngspice error.
+
+4.9 Conversion figures that could not fail
+------------------------------------------
+At 1.1 of the reference a clip and an overflow both read 255 with an error of 0, and a failed
+``meas`` would have kept an earlier value. The conversion bench now prints no code error without
+``valid`` or with ``overflow``, and no figure of time or stamps without ``valid``. At 1.1 the
+code reaches 255 through the forced step (n2 copied from n1), with no overflow.
+
+4.10 Active current from the start edge
+---------------------------------------
+active_ua was averaged from ``start``, which includes the off wait before ``en`` rises. It is
+now averaged from the rise of ``en`` at the macro's input to ``valid``, and read 5.258 uA
+instead of 5.002 uA at half the reference, typical, before the reference's core changed.
+
+4.11 Enable held at the corner's supply
+---------------------------------------
+The supply bench stepped vdda to 1.08 and 1.32 V while ``en`` stayed at the corner's supply.
+``en`` now follows the stepped supply; the line regulation moved from 24.68 to 24.80 mV/V at
+typical on the former core.
+
+4.12 Header droop at the first size
+-----------------------------------
+The logic header at 4 um by 0.5 um with a 0.49 pF decoupling capacitor let the switched rail
+drop by 240 mV at fast_hot while the two buffers on the comparator's output drew crowbar
+current through the comparator's slow edge (scratch run of the macro's schematic). At 10 um
+with 1 pF the drop was 137 mV.
+
+4.13 Conversion stopped at the comparator's edge
+------------------------------------------------
+With the new reference and the switched logic rail, the conversion at typical (10% and 50% of
+the reference) and at slow_cold (90%) stopped with 'timestep too small', each time as the
+comparator's output passed slowly through mid-rail into the two kit buffers on it (33.46 us at
+typical, the ground crossing), with a NaN in the npn13G2's thermal limiting. A 5 ns step limit,
+100 Newton iterations per step, a smaller abstol and the npn13G2 without self-heating stopped
+at the same point. Moving both buffers on the comparator's output to the always-on vddd, so
+that their crowbar current no longer dips the switched rail, let the run at 50% through but not
+the one at 10%, and tying the isolated wells (section 4.16) did not change it. A voltage
+tolerance of 0.1 uV in the conversion deck, against the default of 1 uV, carries the runs
+through, at about 45% more run time. The buffers stay on vddd, at about 12 nA of sleep current
+at fast_hot.
+
+4.14 Kick stack weaker than stated
+----------------------------------
+The first description of the kick's stacked pull-down said that two short NMOS in series are
+stronger than the single 0.15 um by 1 um device near the armed inverter's threshold. They are
+weaker there (56 nA against 773 nA at a gate of 0.4 V at typical), so the threshold rises and
+the kick lasts 4% (fast_hot) to 24% (slow_cold) longer on the extraction. The comments say so.
+
+4.15 Schematic reference stopped at slow_cold
+---------------------------------------------
+With the former core, ref_startup on the reference's schematic at slow_cold stopped with
+'timestep too small' in the npn13G2 at 2.31 us. The signed-off figure is on the extraction,
+which completed; the schematic run was not mended.
+
+4.16 Floating isolated wells in the extraction
+----------------------------------------------
+The n-well ring of each isolated p-well was meant to be tied to vdda, but the via landed beside
+the ring's Metal1, so the extraction held each ring as a floating node with a 1e15 Ohm resistor
+to ground, three of them once the divider's follower had two isolated wells. The via now lands
+on the ring's bar, and the extraction has no floating well.

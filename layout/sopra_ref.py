@@ -282,12 +282,14 @@ def isolated_nmos(cell, x, name):
     square(cell, "Via1", right + ISO_MARGIN + tap_w / 2, tap_w / 2, CUT)
     pins.append((right + ISO_MARGIN + tap_w / 2, tap_w / 2, body, "up"))
 
-    # n-well ring to vdda, through its contact ring
+    # n-well ring to vdda, through its contact ring; the via lands on the
+    # ring's left bar, the ring's Metal1 being one closed shape
     ring = max(boxes(isolbox, "Metal1"), key=lambda item: item.center().y)
+    ring_x = box_x + ring.left + 0.14
     ring_y = box_y + ring.center().y
-    square(cell, "Metal1", box_x + 0.3, ring_y, 0.31)
-    square(cell, "Via1", box_x + 0.3, ring_y, CUT)
-    pins.append((box_x + 0.3, ring_y, "vdda", "up"))
+    square(cell, "Metal1", ring_x, ring_y, 0.31)
+    square(cell, "Via1", ring_x, ring_y, CUT)
+    pins.append((ring_x, ring_y, "vdda", "up"))
     return x + isolbox.dbbox().width() + ISO_GAP - DEVICE_GAP, pins
 
 

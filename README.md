@@ -14,7 +14,10 @@ standard cells in the macro, so a level just above the previous one is still sta
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
 subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (extracted, SOPRA datasheet,
-section 6). It has no resistor and no trim. The devices are sg13_lv MOS, npn13G2 and cap_cmim
+section 6). It has no resistor and no trim. The current reference's pair is 1:8 with a cascode
+on its large side, and the divider's top follower is twice as long as the lower two, so vref
+moves by under 6 mV/V with the supply. While the macro is off, a header removes vddd from its
+step register and three of its buffers, and clamps hold their outputs low. The devices are sg13_lv MOS, npn13G2 and cap_cmim
 only. The reference is drawn in KLayout from the kit's PCells, and every bench simulates its
 extraction.
 
@@ -55,12 +58,12 @@ The cells and their sources are listed in the following table.
 
 | Cell | Source | Contents |
 |---|---|---|
-| `sopra_ref` | `analog/sopra_ref.sp` | current reference (`sopra_iref`), start-up kick (`sopra_kick`), npn13G2, VBE/3 divider (`sopra_divider`), two PTAT followers (`sopra_ptat`), bias outputs |
+| `sopra_ref` | `analog/sopra_ref.sp` | current reference with a cascoded 1:8 pair (`sopra_iref`), start-up kick (`sopra_kick`), npn13G2, VBE/3 divider (`sopra_divider`), two PTAT followers (`sopra_ptat`), bias outputs |
 | `sopra_ramp` | `analog/sopra_ramp.sp` | cascoded PMOS mirror into 4.8 pF of cap_cmim, reset switch |
 | `sopra_comp` | `analog/sopra_comp.sp` | two-stage comparator, PMOS pair with built-in offset, delayed output clamp |
 | `sopra_mux` | `analog/sopra_mux.sp` | three transmission gates: ground, input, reference |
 | `sopra_step` | `analog/sopra_step.sp` | step register of kit cells clocked by the comparator, select decode with break-before-make |
-| `sopra_adc` | `analog/sopra_adc.sp` | the four cells, the step register, kit buffers on every logic signal, wire loads |
+| `sopra_adc` | `analog/sopra_adc.sp` | the four cells, the step register, kit buffers on every logic signal, a header that switches the step register and three buffers off with `en`, clamps, wire loads |
 | `sopra_ctrl` | `rtl/sopra_ctrl.sv` | OFF, WAKE, RAMP, DIVIDE and DONE sequence, stamps, divider |
 | `sopra_ctrl_vector` | `rtl/sopra_ctrl_vector.sv` | the controller on vector ports for its Verilator build under d_cosim |
 | `sopra_adc_model` | `model/sopra_adc_model.sv` | real-number model of `sopra_adc`, parameters from the model bench |
@@ -73,7 +76,7 @@ and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow
 (`make flow`).
 
 The reference is drawn by `layout/sopra_ref.py` (`make layout`) into `build/layout/sopra_ref.gds`,
-from the kit's PCells, and is 110 um by 137 um. Each PTAT pair is one common-centroid row of 25
+from the kit's PCells, and is 187 um by 153 um. Each PTAT pair is one common-centroid row of 25
 fingers with a dummy at each end, the 1:1 NMOS mirrors are interdigitated, and the divider's two
 upper NMOS sit in isolated p-wells. The picture below is made by `make plots` with
 `scripts/plot_layout.py`.

@@ -625,7 +625,7 @@ module sopra_ctrl_tb;
     real directed [9];
 
     initial begin
-        real uniform, reach;
+        real uniform, reach, span, fraction;
 
         directed     = '{0.0, 0.008, 0.04, 0.10, 0.50, 0.90, 0.96, 0.99, 1.10};
         verbose      = $test$plusargs("verbose");
@@ -697,20 +697,18 @@ module sopra_ctrl_tb;
 
         // Spans of 240 and 600 counts, beyond the specification's range at both ends
         for (int corner = 0; corner < CORNERS; corner++) begin
-            load_corner(corner);
-            current_for_span(480.0, reach);
-            p[CURRENT] = reach;
-            check_span($sformatf("%s, span of 480 half periods, at 10%%", corner_name(corner)),
-                       1'b0, 0.1);
-            check_span($sformatf("%s, span of 480 half periods, at 90%%", corner_name(corner)),
-                       1'b0, 0.9);
-            load_corner(corner);
-            current_for_span(1200.0, reach);
-            p[CURRENT] = reach;
-            check_span($sformatf("%s, span of 1,200 half periods, at 10%%", corner_name(corner)),
-                       1'b0, 0.1);
-            check_span($sformatf("%s, span of 1,200 half periods, at 90%%", corner_name(corner)),
-                       1'b0, 0.9);
+            for (int k = 0; k < 2; k++) begin
+                span = (k == 1) ? 1200.0 : 480.0;
+                load_corner(corner);
+                current_for_span(span, reach);
+                p[CURRENT] = reach;
+                for (int j = 0; j < 2; j++) begin
+                    fraction = (j == 1) ? 0.9 : 0.1;
+                    check_span($sformatf("%s, span of %0.0f half periods, at %0.0f%%",
+                                         corner_name(corner), span, 100.0 * fraction),
+                               1'b0, fraction);
+                end
+            end
         end
 
         // Start

@@ -16,9 +16,10 @@ Xinven    en_b          en_in            vddd       vss sg13g2_inv_1  $ smallest
 Xbufen    en            en_b             vddd       vss sg13g2_inv_1  $ smallest inverter: nine gates in the reference
 Xbufrst   ramp_reset    ramp_reset_in    vddd       vss sg13g2_buf_1  $ reset switch and step register reset
 
-* logic supply header and decoupling
+* logic supply header
+* No MIM decoupling on the switched rail: its 55 mOhm series resistance with
+* the step register's edges stopped the conversion with 'timestep too small'.
 xheader   vddd_logic    en_b   vddd vddd sg13_lv_pmos w=10u l=0.5u  $ L 0.5 um: least leakage per conductance; W: small drop at the register's edges
-xdecap    vddd_logic    vss    cap_cmim  w=26u l=26u                $ 1 pF: holds the rail through the step register's edges
 
 * gated controller signals in
 Xbufenr   en_ramp       en_ramp_in       vddd_logic vss sg13g2_buf_1  $ ramp and comparator enables

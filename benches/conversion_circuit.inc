@@ -3,9 +3,8 @@
 * ---------------------------------------------------------------------------
 * The including deck sets fraction and the controller's d_cosim model.
 
-* A voltage tolerance of 0.1 uV carries the run through the comparator's slow
-* output edge into the kit buffers, where the default of 1 uV stopped some
-* conversions with 'timestep too small'.
+* A voltage tolerance of 0.1 uV: with the default of 1 uV some conversions
+* stopped with 'timestep too small' at the comparator's first edge.
 .options vntol=1e-7
 .include analog/sopra_adc.sp
 

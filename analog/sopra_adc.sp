@@ -17,8 +17,8 @@ Xbufen    en            en_b             vddd       vss sg13g2_inv_1  $ smallest
 Xbufrst   ramp_reset    ramp_reset_in    vddd       vss sg13g2_buf_1  $ reset switch and step register reset
 
 * logic supply header
-* No MIM decoupling on the switched rail: its 55 mOhm series resistance with
-* the step register's edges stopped the conversion with 'timestep too small'.
+* No MIM decoupling on the switched rail: with 1 pF there the conversion
+* stopped with 'timestep too small' at the comparator's first edge.
 xheader   vddd_logic    en_b   vddd vddd sg13_lv_pmos w=10u l=0.5u  $ L 0.5 um: least leakage per conductance; W: small drop at the register's edges
 
 * gated controller signals in

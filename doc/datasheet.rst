@@ -241,11 +241,9 @@ While ``en_in`` is low the macro draws only leakage. A PMOS header removes ``vdd
 step register and from the buffers of ``en_ramp`` and ``listen`` and of the step state, NMOS
 clamps hold their outputs and the mux selects low, and every mux switch is open. The buffer of
 ``en``, the buffer of ``ramp_reset`` (which keeps the ramp in reset) and the two buffers on the
-comparator's output stay on ``vddd``. At wake the header charges the switched rail and its
-1 pF decoupling capacitor within 10 ns, while ``ramp_reset`` is still high, so the step
-register comes up cleared. The inrush is up to 0.8 mA for about 2 ns (1.3 pC) at ff, 1.32 V,
--40 C, from a transient of the kit's cells with the header and decoupling capacitor outside
-CI (SOPRA design review, section 6). The sleep current is the sleep_current row of section 4.
+comparator's output stay on ``vddd``. At wake the header charges the switched rail within
+nanoseconds, while ``ramp_reset`` is still high, so the step register comes up cleared. The
+sleep current is the sleep_current row of section 4.
 
 6. Curves
 =========

@@ -361,15 +361,17 @@ the change. The table lists what it found.
        comparator's slow edge, below the 1.08 V at which the kit characterises its slowest
        cells.
      - Margin
-     - The two buffers on the comparator's output stay on the always-on vddd, which they
-       loaded at the slow edge (SOPRA design failures, section 4.13), so the switched rail only
-       carries the step register's own edges.
+     - The two buffers on the comparator's output stay on the always-on vddd, so the
+       switched rail carries only the step register's own edges, and the rail's 1 pF
+       decoupling capacitor, which stopped the conversion at the comparator's edge in
+       simulation, was dropped (SOPRA design failures, section 4.13).
      - conversion at the three corners, range_limits
    * - 32
      - The inrush at wake is 0.80 mA at ff, 1.32 V, -40 C for about 2 ns (1.3 pC), not the
        0.64 mA stated for fast_hot.
      - Margin
-     - Given in the datasheet for the chip's vddd planning.
+     - Measured with the 1 pF decoupling capacitor, which was later dropped, so the rail now
+       charges only the cells' own capacitance.
      - None
    * - 33
      - The divider's switch at 2 um by 1 um drops 12.1 mV at ss, 1.08 V, 85 C at 1.32 uA,
@@ -379,7 +381,7 @@ the change. The table lists what it found.
      - ref_branches and ref_startup at the crossings of ``make crossings``
 
 Checked without a fault: the sleep sum recomputed from single-device leakages (about 30 nA),
-the header's drop and the decap's need (230 mV without it), every boundary net while off,
-waking and on, the wake and power-down at one clock edge, and the floating mux output while
-off. Not checked in the reading: mismatch, the crossings at macro level and the layout of the
-switched rail.
+the header's drop and the decoupling capacitor's need while the comparator's buffers sat on
+the switched rail (230 mV without it), every boundary net while off, waking and on, the wake
+and power-down at one clock edge, and the floating mux output while off. Not checked in the
+reading: mismatch, the crossings at macro level and the layout of the switched rail.

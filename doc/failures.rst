@@ -377,17 +377,19 @@ with 1 pF the drop was 137 mV.
 
 4.13 Conversion stopped at the comparator's edge
 ------------------------------------------------
-With the new reference and the switched logic rail, the conversion at typical (10% and 50% of
-the reference) and at slow_cold (90%) stopped with 'timestep too small', each time as the
-comparator's output passed slowly through mid-rail into the two kit buffers on it (33.46 us at
-typical, the ground crossing), with a NaN in the npn13G2's thermal limiting. A 5 ns step limit,
-100 Newton iterations per step, a smaller abstol and the npn13G2 without self-heating stopped
-at the same point. Moving both buffers on the comparator's output to the always-on vddd, so
-that their crowbar current no longer dips the switched rail, let the run at 50% through but not
-the one at 10%, and tying the isolated wells (section 4.16) did not change it. A voltage
-tolerance of 0.1 uV in the conversion deck, against the default of 1 uV, carries the runs
-through, at about 45% more run time. The buffers stay on vddd, at about 12 nA of sleep current
-at fast_hot.
+With the new reference and the switched logic rail, conversions at typical and slow_cold
+stopped with 'timestep too small' as the comparator's output passed slowly through mid-rail at
+its first edge (33.46 us at typical), with a NaN in the npn13G2's thermal limiting. Which
+fractions stopped changed from run to run: 10%, 50% and 90% at slow_cold in one, 10% alone in
+the next. A 5 ns step limit, 100 Newton iterations per step, a smaller abstol and the npn13G2
+without self-heating stopped at the same point. Moving the two buffers on the comparator's
+output to the always-on vddd, tying the isolated wells (section 4.16) and a voltage tolerance
+of 0.1 uV each moved the failure to other fractions. The run at 50% of the reference went
+through with the macro of the previous design, and with the new macro without the 1 pF MIM
+decoupling capacitor on the switched rail. That capacitor is gone; the buffers on the
+comparator's output stay on vddd, so that the rail carries only the step register's edges, at
+about 12 nA of sleep current at fast_hot, and the conversion deck keeps the tighter voltage
+tolerance, at about 45% more run time.
 
 4.14 Kick stack weaker than stated
 ----------------------------------

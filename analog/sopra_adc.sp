@@ -6,24 +6,11 @@
 .subckt sopra_adc vdda vddd vss vin en_in en_ramp_in ramp_reset_in listen_in comp_out
 + step0_out step1_out vref
 
-* The step register and three buffers sit on vddd_logic, switched off by the
-* header while en is low; the clamps then hold their outputs low. The two
-* buffers on comp stay on vddd: the comparator's slow edge drew their crowbar
-* current through the header, and the dip stopped the simulator at the edge.
-
-* always-on controller signals in
-Xinven    en_b          en_in            vddd       vss sg13g2_inv_1  $ smallest inverter: header gate, eight clamps, Xbufen
-Xbufen    en            en_b             vddd       vss sg13g2_inv_1  $ smallest inverter: nine gates in the reference
-Xbufrst   ramp_reset    ramp_reset_in    vddd       vss sg13g2_buf_1  $ reset switch and step register reset
-
-* logic supply header
-* No MIM decoupling on the switched rail: with 1 pF there the conversion
-* stopped with 'timestep too small' at the comparator's first edge.
-xheader   vddd_logic    en_b   vddd vddd sg13_lv_pmos w=10u l=0.5u  $ L 0.5 um: least leakage per conductance; W: small drop at the register's edges
-
-* gated controller signals in
-Xbufenr   en_ramp       en_ramp_in       vddd_logic vss sg13g2_buf_1  $ ramp and comparator enables
-Xbuflst   listen        listen_in        vddd_logic vss sg13g2_buf_1  $ one AND input of the step clock
+* controller signals in
+Xbufen    en            en_in            vddd vss sg13g2_buf_1  $ smallest buffer: nine gates in the reference
+Xbufenr   en_ramp       en_ramp_in       vddd vss sg13g2_buf_1  $ ramp and comparator enables
+Xbufrst   ramp_reset    ramp_reset_in    vddd vss sg13g2_buf_1  $ reset switch and step register reset
+Xbuflst   listen        listen_in        vddd vss sg13g2_buf_1  $ one AND input of the step clock
 
 * analog cells
 Xref   vdda vss en vref ibias_ramp ibias_comp                                sopra_ref
@@ -32,26 +19,16 @@ Xmux   vdda vss sel_ground sel_input sel_reference vss vin vref vmux         sop
 Xcomp  vdda vss en_ramp ibias_comp vramp vmux comp                           sopra_comp
 
 * step register beside the mux, clocked by the comparator
-Xbufstp   comp_step     comp             vddd       vss sg13g2_buf_1  $ own buffer: step clock without the output wire
-Xstep  vddd_logic vss comp_step listen ramp_reset sel_ground sel_input sel_reference q0 q1 sopra_step  $ steps within ns of a crossing
+Xbufstp   comp_step     comp             vddd vss sg13g2_buf_1  $ own buffer: step clock without the output wire
+Xstep  vddd vss comp_step listen ramp_reset sel_ground sel_input sel_reference q0 q1 sopra_step  $ steps within ns of a crossing
 
 * comparator and step state out
-Xbufcmp   comp_out      comp             vddd       vss sg13g2_buf_1  $ drives the controller's input only
-Xbufq0    step0_out     q0               vddd_logic vss sg13g2_buf_1  $ drives the controller's input only
-Xbufq1    step1_out     q1               vddd_logic vss sg13g2_buf_1  $ drives the controller's input only
-
-* clamps, on while en is low
-xclenr    en_ramp       en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xcllst    listen        en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xclsg     sel_ground    en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xclsi     sel_input     en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xclsr     sel_reference en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xclq0     step0_out     en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
-xclq1     step1_out     en_b   vss vss sg13_lv_nmos w=0.3u l=0.13u  $ short L: least leakage; holds an unpowered line
+Xbufcmp   comp_out      comp             vddd vss sg13g2_buf_1  $ drives the controller's input only
+Xbufq0    step0_out     q0               vddd vss sg13g2_buf_1  $ drives the controller's input only
+Xbufq1    step1_out     q1               vddd vss sg13g2_buf_1  $ drives the controller's input only
 
 * wire loads
 XCwen     en            vss cparasitic c=5f   $ buffer to the reference, about 50 um
-XCwenb    en_b          vss cparasitic c=10f  $ header and clamps across the logic
 XCwenr    en_ramp       vss cparasitic c=8f   $ two branches, ramp and comparator
 XCwrst    ramp_reset    vss cparasitic c=8f   $ two branches, ramp and step register
 XCwlst    listen        vss cparasitic c=3f   $ buffer to the step register

@@ -71,8 +71,7 @@ The analog macro ``sopra_adc`` has the following pins.
      - analog supply, 1.08 to 1.32 V
    * - ``vddd``
      - supply
-     - supply of the macro's logic buffers and step register; the step register and three
-       buffers are switched off while ``en_in`` is low
+     - supply of the macro's logic buffers and step register
    * - ``vss``
      - ground
      - common ground
@@ -237,13 +236,9 @@ A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 un
 periods (64 counts, well below the span of any working part), or a step state that moves
 backwards ends with code 255 and ``overflow``.
 
-While ``en_in`` is low the macro draws only leakage. A PMOS header removes ``vddd`` from the
-step register and from the buffers of ``en_ramp`` and ``listen`` and of the step state, NMOS
-clamps hold their outputs and the mux selects low, and every mux switch is open. The buffer of
-``en``, the buffer of ``ramp_reset`` (which keeps the ramp in reset) and the two buffers on the
-comparator's output stay on ``vddd``. At wake the header charges the switched rail within
-nanoseconds, while ``ramp_reset`` is still high, so the step register comes up cleared. The
-sleep current is the sleep_current row of section 4.
+While ``en_in`` is low the analog supply draws only leakage, and the macro's logic on ``vddd``
+stays powered. The sleep current of the two together is the sleep_current row of section 4,
+which is not met (section 9).
 
 6. Curves
 =========
@@ -305,10 +300,17 @@ periodic noise analysis.
 9. Figures not met
 ==================
 
-One row of section 4 is not met. The ramp's span varies under mismatch with a sigma of 7.3 to
-8.1% of its mean over the three corners, against the project's 4.5%, because the core current of
-the reference sets most of it. Three attempts to lower the core's spread are recorded in SOPRA
-design failures, section 4.3. Every mismatch sample still spans 326 to 440 counts, inside the
-specification's 256 to 560 (span_mismatch), and the controller flags a dead reference only below
-64 counts. The row stands in ``signoff/pending`` with its best figure. A row that is not met, or
-not measured, shows that status in the tables of section 4.
+Two rows of section 4 are not met. Both stand in ``signoff/pending`` with their best figure.
+
+The ramp's span varies under mismatch with a sigma of 7.3 to 8.1% of its mean over the three
+corners, against the project's 4.5%, because the core current of the reference sets most of
+it. Three attempts to lower the core's spread are recorded in SOPRA design failures, section
+4.3. Every mismatch sample still spans 326 to 440 counts, inside the specification's 256 to 560
+(span_mismatch), and the controller flags a dead reference only below 64 counts.
+
+The sleep current, the analog supply and the macro's own ``vddd`` with ``en_in`` low, is bound
+at 50 nA at fast_hot by the project. The analog supply's part was halved by a longer divider
+switch and a stacked pull-down in the kick, but the macro's 21 kit cells on ``vddd`` leak about
+160 nA. Three attempts at a switched logic rail that removes ``vddd`` from them while off are
+recorded in SOPRA design failures, section 4.17; each met the row in simulation but stopped
+conversions or the wake-up with 'timestep too small', so none is kept.

@@ -326,8 +326,11 @@ full netlist, mismatch at fast_hot, the sf and fs corners and the layout.
 
 The macro's own logic and two leaking devices of the reference were changed to bring the sleep
 current, vdda and the macro's vddd with ``en`` low, under 50 nA at fast_hot. A PMOS header
-removes vddd from the step register and three of the macro's buffers while ``en`` is low, NMOS clamps hold every line that leaves the switched rail low, the divider's switch is
-longer and the kick's inverter has a stacked pull-down. The change was read before it was
+removed vddd from the step register and the macro's output and enable buffers while ``en`` was
+low, NMOS clamps held every line that left the switched rail low, the divider's switch became
+longer and the kick's inverter got a stacked pull-down. The two reference devices are kept. The
+switched rail was built and withdrawn, because conversions and the wake-up stopped in
+simulation with it (SOPRA design failures, section 4.17). The change was read before it was
 built, against the specification and a description of the changed design alone, by
 calculation and by small transient and DC runs of the kit's cells and devices. No fault blocked
 the change. The table lists what it found.
@@ -361,17 +364,14 @@ the change. The table lists what it found.
        comparator's slow edge, below the 1.08 V at which the kit characterises its slowest
        cells.
      - Margin
-     - The two buffers on the comparator's output stay on the always-on vddd, so the
-       switched rail carries only the step register's own edges, and the rail's 1 pF
-       decoupling capacitor, which stopped the conversion at the comparator's edge in
-       simulation, was dropped (SOPRA design failures, section 4.13).
+     - None needed: the switched rail was withdrawn (SOPRA design failures, section 4.17), and
+       the logic runs from vddd as before.
      - conversion at the three corners, range_limits
    * - 32
      - The inrush at wake is 0.80 mA at ff, 1.32 V, -40 C for about 2 ns (1.3 pC), not the
        0.64 mA stated for fast_hot.
      - Margin
-     - Measured with the 1 pF decoupling capacitor, which was later dropped, so the rail now
-       charges only the cells' own capacitance.
+     - None needed: the switched rail was withdrawn.
      - None
    * - 33
      - The divider's switch at 2 um by 1 um drops 12.1 mV at ss, 1.08 V, 85 C at 1.32 uA,

@@ -377,18 +377,15 @@ with 1 pF the drop was 137 mV.
 
 4.13 Conversion stopped at the comparator's edge
 ------------------------------------------------
-With the new reference and the switched logic rail, conversions at typical and slow_cold
-stopped with 'timestep too small' as the comparator's output passed slowly through mid-rail at
-its first edge (33.46 us at typical), with a NaN in the npn13G2's thermal limiting. Which
-fractions stopped changed from run to run: 10%, 50% and 90% at slow_cold in one, 10% alone in
-the next. A 5 ns step limit, 100 Newton iterations per step, a smaller abstol and the npn13G2
-without self-heating stopped at the same point. Moving the two buffers on the comparator's
-output to the always-on vddd, tying the isolated wells (section 4.16) and a voltage tolerance
-of 0.1 uV each moved the failure to other fractions. The run at 50% of the reference went
-through with the macro of the previous design, and with the new macro without the 1 pF MIM
-decoupling capacitor on the switched rail. That capacitor is gone; the buffers on the
-comparator's output stay on vddd, so that the rail carries only the step register's edges, at
-about 12 nA of sleep current at fast_hot, and the conversion deck keeps the tighter voltage
+With the switched logic rail, conversions at typical and slow_cold stopped with 'timestep too
+small' as the comparator's output passed slowly through mid-rail at its first edge (33.46 us
+at typical), with a NaN in the npn13G2's thermal limiting. Which fractions stopped changed from
+run to run. A 5 ns step limit, 100 Newton iterations per step, a smaller abstol and the
+npn13G2 without self-heating stopped at the same point.
+Moving the two buffers on the comparator's output to the always-on vddd, dropping the rail's
+1 pF MIM decoupling capacitor, tying the isolated wells (section 4.16) and a voltage tolerance
+of 0.1 uV each moved the failure to other fractions. The same runs went through with the
+macro's logic on vddd as before (section 4.17). The conversion deck keeps the tighter voltage
 tolerance, at about 45% more run time.
 
 4.14 Kick stack weaker than stated
@@ -410,3 +407,27 @@ The n-well ring of each isolated p-well was meant to be tied to vdda, but the vi
 the ring's Metal1, so the extraction held each ring as a floating node with a 1e15 Ohm resistor
 to ground, three of them once the divider's follower had two isolated wells. The via now lands
 on the ring's bar, and the extraction has no floating well.
+
+4.17 Switched logic rail withdrawn
+----------------------------------
+The sleep current, vdda and the macro's vddd with ``en`` low, read 192 nA at fast_hot against
+the project's 50 nA, 164 nA of it from the macro's 21 kit cells on vddd. Three attempts at a
+PMOS header that removes vddd from the step register and the buffers while ``en`` is low were
+made, each after the review of the power-down (SOPRA design review, section 6):
+
+- A header of 4 um by 0.5 um with 0.49 pF of MIM decoupling, with the step register and five
+  buffers on the switched rail: the rail dropped 240 mV at the comparator's edge at fast_hot
+  (scratch run of the macro's schematic).
+- A header of 10 um with 1 pF and eight clamps: 28.8 nA of sleep current at fast_hot, but
+  conversions at typical and slow_cold stopped with 'timestep too small' at the comparator's
+  first edge (section 4.13).
+- The same with the two buffers on the comparator's output on vddd and no decoupling: 40.6 nA
+  at fast_hot, but conversions still stopped at that edge, and power_down at fast_hot stopped
+  0.6 ns into the rising edge of ``en``, while the switched rail and every node of its cells sat
+  near 0 V. Trapezoidal integration, a larger gmin, maxord 2, 1000 Newton iterations per step
+  and a longer or shorter divider switch stopped there too.
+
+The runs with the macro's logic on vddd went through at the same points. The switched rail is
+withdrawn, the logic stays on vddd, and the sleep_current row stands pending with the figure
+of the kept design. The divider's switch at 2 um by 1 um and the kick's stacked pull-down are
+kept; they halve the powered-down vdda current at fast_hot.

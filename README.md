@@ -16,8 +16,7 @@ works in deep triode. A source-follower divider takes a third of VBE, and two st
 subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (extracted, SOPRA datasheet,
 section 6). It has no resistor and no trim. The current reference's pair is 1:8 with a cascode
 on its large side, and the divider's top follower is twice as long as the lower two, so vref
-moves by under 6 mV/V with the supply. While the macro is off, a header removes vddd from its
-step register and three of its buffers, and clamps hold their outputs low. The devices are sg13_lv MOS, npn13G2 and cap_cmim
+moves by under 6 mV/V with the supply. The devices are sg13_lv MOS, npn13G2 and cap_cmim
 only. The reference is drawn in KLayout from the kit's PCells, and every bench simulates its
 extraction.
 
@@ -63,7 +62,7 @@ The cells and their sources are listed in the following table.
 | `sopra_comp` | `analog/sopra_comp.sp` | two-stage comparator, PMOS pair with built-in offset, delayed output clamp |
 | `sopra_mux` | `analog/sopra_mux.sp` | three transmission gates: ground, input, reference |
 | `sopra_step` | `analog/sopra_step.sp` | step register of kit cells clocked by the comparator, select decode with break-before-make |
-| `sopra_adc` | `analog/sopra_adc.sp` | the four cells, the step register, kit buffers on every logic signal, a header that switches the step register and three buffers off with `en`, clamps, wire loads |
+| `sopra_adc` | `analog/sopra_adc.sp` | the four cells, the step register, kit buffers on every logic signal, wire loads |
 | `sopra_ctrl` | `rtl/sopra_ctrl.sv` | OFF, WAKE, RAMP, DIVIDE and DONE sequence, stamps, divider |
 | `sopra_ctrl_vector` | `rtl/sopra_ctrl_vector.sv` | the controller on vector ports for its Verilator build under d_cosim |
 | `sopra_adc_model` | `model/sopra_adc_model.sv` | real-number model of `sopra_adc`, parameters from the model bench |

@@ -118,7 +118,13 @@ def main():
             log = runs / corner / f"{bench}.log"
             if not log.is_file():
                 raise SystemExit(f"missing run: {log}")
-            value = figures(log, bench, corner).get(figure)
+            summary = figures(log, bench, corner)
+            # a run that the simulator stopped is listed as such, never as a value
+            if "ngspice" in summary or any(key.startswith("ngspice") for key in summary) \
+                    or f"{bench} {corner}: ngspice:" in log.read_text():
+                row.append("stopped")
+                continue
+            value = summary.get(figure)
             if value is None or not re.match(r"^-?[0-9.e+-]+(\.\.-?[0-9.e+-]+)?$", value):
                 raise SystemExit(f"{log}: no value of {figure}")
             row.append(" to ".join(f"{float(part):.4g}" for part in value.split("..")))

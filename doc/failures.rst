@@ -431,3 +431,10 @@ The runs with the macro's logic on vddd went through at the same points. The swi
 withdrawn, the logic stays on vddd, and the sleep_current row stands pending with the figure
 of the kept design. The divider's switch at 2 um by 1 um and the kick's stacked pull-down are
 kept; they halve the powered-down vdda current at fast_hot.
+
+4.18 Powered-down run stopped at slow_cold
+------------------------------------------
+In ``make crossings`` the power_down run at slow_cold stopped with 'timestep too small' in the
+npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C, the stall
+that the toolnotes of this kit describe. The powered-down rows bind at fast_hot, where the run
+completes; the crossing record lists the run as stopped, and it is not mended.

@@ -435,6 +435,6 @@ kept; they halve the powered-down vdda current at fast_hot.
 4.18 Powered-down run stopped at slow_cold
 ------------------------------------------
 In ``make crossings`` the power_down run at slow_cold stopped with 'timestep too small' in the
-npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C, the stall
-that the toolnotes of this kit describe. The powered-down rows bind at fast_hot, where the run
+npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C, where the
+device's self-heating model is known to stall. The powered-down rows bind at fast_hot, where the run
 completes; the crossing record lists the run as stopped, and it is not mended.

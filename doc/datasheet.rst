@@ -302,14 +302,14 @@ periodic noise analysis.
 
 Two rows of section 4 are not met. Both stand in ``signoff/pending`` with their best figure.
 
-The ramp's span varies under mismatch with a sigma of 7.3 to 8.1% of its mean over the three
-corners, against the project's 4.5%, because the core current of the reference sets most of
-it. Three attempts to lower the core's spread are recorded in SOPRA design failures, section
-4.3. Every mismatch sample still spans 326 to 440 counts, inside the specification's 256 to 560
-(span_mismatch), and the controller flags a dead reference only below 64 counts.
+The ramp's span varies under mismatch with a sigma of 4.77% of its mean at the typical corner,
+against the project's 4.5%, because the core current of the reference sets most of it. Three
+attempts to lower the core's spread are recorded in SOPRA design failures, section 4.3. Every
+mismatch sample at slow_cold and fast_hot spans 343 to 419 counts, inside the specification's
+256 to 560 (span_mismatch), and the controller flags a dead reference only below 64 counts.
 
 The sleep current, the analog supply and the macro's own ``vddd`` with ``en_in`` low, is bound
-at 50 nA at fast_hot by the project. The analog supply's part was halved by a longer divider
+at 50 nA at fast_hot by the project, and reads 178.4 nA. The analog supply's part was halved by a longer divider
 switch and a stacked pull-down in the kick, but the macro's 21 kit cells on ``vddd`` leak about
 160 nA. Three attempts at a switched logic rail that removes ``vddd`` from them while off are
 recorded in SOPRA design failures, section 4.17; each met the row in simulation but stopped

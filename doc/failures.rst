@@ -438,3 +438,15 @@ In ``make crossings`` the power_down run at slow_cold stopped with 'timestep too
 npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C, where the
 device's self-heating model is known to stall. The powered-down rows bind at fast_hot, where the run
 completes; the crossing record lists the run as stopped, and it is not mended.
+
+4.19 Model bench stopped on the repaired circuit
+------------------------------------------------
+In the clean-clone run of the repaired circuit the model bench's step run at typical stopped
+with 'timestep too small' in the npn13G2 at the comparator's edge (29.2 us), and at fast_hot the
+step run measured a step delay of -0.26 ns, since the mux now moves before the buffered
+comparator output reaches mid-rail on the slower edge, which the model refused as out of range.
+The step deck now has the conversion deck's voltage tolerance of 0.1 uV, and the model takes a
+step delay down to -1 ns and steps the mux at its own comparator edge when the delay is
+negative, an error of at most 0.26 ns. With these the model bench met its rows at fast_hot
+(model_span 384 counts) and slow_cold (378.5 counts) in signoff sim runs; the whole of CI was
+not run again on them.

@@ -45,7 +45,7 @@ module sopra_adc_model (
     real vref_v, vref_tau_us;
     real ramp_current_na, ramp_conductance_ns, ramp_capacitance_pf, ramp_start_mv;
     real offset_ground_mv, offset_reference_mv;
-    real delay_ground_ns, delay_reference_ns, fall_delay_ns, step_delay_ns;
+    real delay_ground_ns, delay_reference_ns, fall_delay_ns, step_delay_ns, step_wait_ns;
     logic ready;
 
     function automatic string parameter_name(input int index);
@@ -188,8 +188,12 @@ module sopra_adc_model (
         if (vref_v <= 0.0 || vref_tau_us <= 0.0 || ramp_current_na < 0.0
             || ramp_capacitance_pf <= 0.0
             || delay_ground_ns < 0.0 || delay_reference_ns < 0.0
-            || fall_delay_ns < 0.0 || step_delay_ns < 0.0)
+            || fall_delay_ns < 0.0 || step_delay_ns < -1.0)
             $fatal(1, "sopra_adc_model: %s has a value out of range", file_name);
+
+        // A slow comparator edge can move the mux up to a fraction of a ns before
+        // the buffered output reaches mid-rail; the model steps at its edge then.
+        step_wait_ns = (step_delay_ns > 0.0) ? step_delay_ns : 0.0;
     endtask
 
     // -----------------------------------------------------------------------
@@ -294,7 +298,7 @@ module sopra_adc_model (
             state <= {state[0], ~state[1]};
     end
 
-    always @(state) position <= #(step_delay_ns) state;
+    always @(state) position <= #(step_wait_ns) state;
 
     assign step1_out = position[1];
     assign step0_out = position[0];

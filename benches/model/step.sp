@@ -45,6 +45,10 @@ XCwsg   sel_ground    0 cparasitic c=3f
 XCwsi   sel_input     0 cparasitic c=3f
 XCwsr   sel_reference 0 cparasitic c=3f
 
+* a voltage tolerance of 0.1 uV, as in the conversion deck: with the default
+* of 1 uV the run stopped with 'timestep too small' at the comparator's edge
+.options vntol=1e-7
+
 .control
 save v(ramp_reset) v(comp_out) v(vmux) v(vin) v(vddd)
 

@@ -147,7 +147,12 @@ The planted faults are caught: the kick's gate tied to ground fails `ref_startup
 cascode gate on the mirror's midpoint fails `model_span`, the correction that drops n0 fails
 `controller_bench`, and the dropped via in a PTAT pair fails LVS.
 
-In that run every row is met, and `signoff/pending`, which CI prints, lists no row. The
+In that run every row is met, and `signoff/pending`, which CI prints, listed no row. The
+circuit has changed since then (SOPRA design failures, section 4), and the table above is not
+yet taken again. The clean-clone run of commit d0f06b1 on 2026-12-26 (2,776 s of wall time on
+8 cores) ended SIGNOFF FAIL on `sopra.toml` because the model bench stopped at typical and
+fast_hot (SOPRA design failures, section 4.19), and `signoff/pending` now lists span_sigma
+and sleep_current with their figures. The
 datasheet, `doc/datasheet.rst`, gives the same figures with minimum, typical and maximum, the
 conversion's timing and the main curves.
 

@@ -447,6 +447,7 @@ step run measured a step delay of -0.26 ns, since the mux now moves before the b
 comparator output reaches mid-rail on the slower edge, which the model refused as out of range.
 The step deck now has the conversion deck's voltage tolerance of 0.1 uV, and the model takes a
 step delay down to -1 ns and steps the mux at its own comparator edge when the delay is
-negative, an error of at most 0.26 ns. With these the model bench met its rows at fast_hot
-(model_span 384 counts) and slow_cold (378.5 counts) in signoff sim runs; the whole of CI was
-not run again on them.
+negative, an error of at most 0.26 ns. With these the model bench met its rows at the three
+corners in signoff sim runs (model_span 384.5, 378.5 and 384 counts at typical, slow_cold and
+fast_hot; model_agreement 1 LSB at typical, the model reading 26 against the transistors' 25 at
+10% of the reference, at the row's limit); the whole of CI was not run again on them.

@@ -285,7 +285,8 @@ ref_branches and ref_loops, which read its schematic.
      - The ramp's span follows the core current, whose level moves by -5 to +29% against the
        previous design at the three corners.
      - Risk
-     - The span was measured at 363 to 396 counts at the three corners, inside 256 to 560.
+     - The span is 343 to 419 counts over 30 samples at slow_cold and at fast_hot, inside 256 to
+       560 (span_mismatch in the clean-clone run of commit d0f06b1, extracted reference).
      - ramp_counts, span_mismatch at slow_cold and fast_hot with 30 samples
    * - 25
      - Stability and start-up of the changed loops were not shown, and the gate of xmn2's

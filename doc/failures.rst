@@ -285,8 +285,9 @@ was xmn2, whose drain follows vdda and whose gds/Id was 0.58 /V at L = 1 um; the
 MR and MB amplified it by about 2.3, since MR's VDS was only 36 mV with K = 2. A second term was
 the divider's top follower, whose drain is also at vdda (gds/Id 0.27 /V at 8 um), which added
 about 4 mV/V to vdiv beyond VBE/3. The pair is now K = 8 at L = 4 um with a cascode on xmn2
-(gate on rgate), and the follower is two 8 um halves in series. The line regulation is 3.7 to
-5.8 mV/V on the extracted reference (ref_supply, the three corners).
+(gate on rgate), and the follower is two 8 um halves in series. The line regulation is 4.7 to
+5.8 mV/V on the extracted reference (ref_supply at the three corners, in the clean-clone run of
+commit d0f06b1).
 
 4.2 Floating cascode gates in a scratch deck
 -------------------------------------------

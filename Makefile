@@ -74,7 +74,7 @@ test: ctrl ctrl_verilator layout
 # at a time on two cores
 CROSS_CONFIG  := sweeps/crossings.toml
 CROSS_CORNERS := slow_cold fast_hot_low fast_cold_wcs slow_hot_bcs slow_fast_cold fast_slow_cold
-CROSS_BENCHES := ref_startup ref_tempco ref_branches ref_loops ground_crossing power_down
+CROSS_BENCHES := ref_startup ref_tempco ref_branches ref_loops ground_crossing comp_delay power_down
 CROSS_COLD    := slow_cold fast_cold_wcs slow_fast_cold fast_slow_cold
 
 crossings: ctrl layout

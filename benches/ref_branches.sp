@@ -7,9 +7,12 @@ sopra_ref branch currents
 * so the core here is sopra_ref_core from the schematic with its loops joined.
 .include ../analog/sopra_ref.sp
 
-* supplies: the bias loads have their own, so vdd feeds the core alone
-vdd   vdda 0 {vdd}
-vload vload 0 {vdd}
+* supplies, powered up in 100 ns: the bias loads have their own, so vdd
+* feeds the core alone
+* Every run starts from 0 V (uic): an operating point with the reference off
+* fails at -40 C and falls back to a transient one with undefined states.
+vdd   vdda 0 pwl(0 0 100n {vdd})
+vload vload 0 pwl(0 0 100n {vdd})
 ven   en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren   en_source en 1k
 
@@ -44,7 +47,7 @@ xcw  mux_out 0 cparasitic c=5f
 .save @n.xdut.xptat.xb2.nsg13_lv_pmos[ids]
 
 * a 5 ns step limit: the npn13G2 stalls at start-up, cold or under mismatch
-.tran 20n 15u 0 5n
+.tran 20n 15u 0 5n uic
 
 .control
 run

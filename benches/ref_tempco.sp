@@ -3,8 +3,10 @@ sopra_ref temperature coefficient, box method
 * ref_tempco.sp  -  vref over -40 to 85 C, box method
 * ---------------------------------------------------------------------------
 
-* supply and enable, 1 kOhm source with 1 ns edges
-vdd  vdda 0 {vdd}
+* supply, powered up in 100 ns; enable, 1 kOhm source with 1 ns edges
+* Every run starts from 0 V (uic): an operating point with the reference off
+* fails at -40 C and falls back to a transient one with undefined states.
+vdd  vdda 0 pwl(0 0 100n {vdd})
 ven  en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren  en_source en 1k
 
@@ -23,7 +25,7 @@ vtail tail_source 0 0.75
 xcw  mux_out 0 cparasitic c=5f
 
 * a 5 ns step limit: the npn13G2 stalls at start-up, cold or under mismatch
-.tran 20n 12u 0 5n
+.tran 20n 12u 0 5n uic
 
 .control
 * one start-up transient at each temperature

@@ -355,8 +355,8 @@ the change. The table lists what it found.
    * - 30
      - Two short NMOS in series are weaker than the old 0.15 um by 1 um device near the armed
        inverter's switching point (56 nA against 773 nA at a gate of 0.4 V, typical), so the
-       threshold moves up and the kick lasts 7 to 16% longer, where the description said
-       stronger.
+       threshold moves up and the kick lasts 4% (fast_hot) to 24% (slow_cold) longer on the
+       extraction, where the description said stronger.
      - Risk
      - The comments say so. The kick still starts the reference at every corner.
      - ref_startup, ref_restart at the three corners; the kick_gate_grounded fault

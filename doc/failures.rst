@@ -436,9 +436,12 @@ kept; they halve the powered-down vdda current at fast_hot.
 4.18 Powered-down run stopped at slow_cold
 ------------------------------------------
 In ``make crossings`` the power_down run at slow_cold stopped with 'timestep too small' in the
-npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C, where the
-device's self-heating model is known to stall. The powered-down rows bind at fast_hot, where the run
-completes; the crossing record lists the run as stopped, and it is not mended.
+npn13G2 37.5 ns into the supply ramp, with the reference at zero current at -40 C. The stop was
+first put down to the device's self-heating, but the model's thermal resistance gives
+microkelvins at these currents, and the same kind of stop was shown numerical in the review of
+the reference's core (SOPRA design review, finding 20): the npn13G2 is where the solver gave up,
+not the cause. The powered-down rows bind at fast_hot, where the run completes; the crossing
+record lists the run as stopped.
 
 4.19 Model bench stopped on the repaired circuit
 ------------------------------------------------

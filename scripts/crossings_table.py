@@ -20,8 +20,8 @@ COLUMNS = [
     ("ref_branches",    "divider_na",         "Divider (nA)"),
     ("ref_loops",       "phase_margin_deg",   "Phase margins (deg)"),
     ("ground_crossing", "cross_ns",           "Ground crossing (ns)"),
-    ("ground_crossing", "vos_ground_mv",      "Offset (mV)"),
-    ("ground_crossing", "delay_ground_ns",    "Delay (ns)"),
+    ("comp_delay",      "vos_ground_mv",      "Offset (mV)"),
+    ("comp_delay",      "delay_ground_ns",    "Delay (ns)"),
     ("ground_crossing", "ramp_counts",        "Ramp counts"),
     ("power_down",      "off_na",             "Off current (nA)"),
 ]

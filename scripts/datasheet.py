@@ -3,6 +3,7 @@
 # datasheet.py  -  datasheet tables and curves from the sign-off runs
 # ---------------------------------------------------------------------------
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -118,19 +119,35 @@ def limit_text(row):
     return "printed"
 
 
-def status(row, values):
-    if not values:
-        return "not measured"
-    low = min(v for _, v, _ in values)
-    high = max(v for _, v, _ in values)
-    if ("min" in row and low < row["min"]) or ("max" in row and high > row["max"]):
-        return "not met, stretch" if row.get("stretch") else "not met"
+# verdict of a row's item in signoff's report
+VERDICTS = {"pass": "met", "fail": "not met"}
+
+
+def read_verdicts(path):
+    """Status of every row of one configuration, from signoff's report."""
+    if not path.exists():
+        raise DatasheetError(f"no report: {path}")
+    report = json.loads(path.read_text())
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        raise DatasheetError(f"{path}: no spec check in the report")
+    return {item["name"]: item["status"] for item in items}
+
+
+def status(row, verdicts):
+    name = row["name"]
+    if name not in verdicts:
+        raise DatasheetError(f"row {name} has no item in signoff's report")
+    if verdicts[name] not in VERDICTS:
+        raise DatasheetError(f"row {name}: unknown status {verdicts[name]} in signoff's report")
+    verdict = VERDICTS[verdicts[name]]
     if "min" not in row and "max" not in row:
-        return "printed"
-    return "met, stretch" if row.get("stretch") else "met"
+        return "printed" if verdict == "met" else "not measured"
+    return f"{verdict}, stretch" if row.get("stretch") else verdict
 
 
-def characteristics(rows, values):
+def characteristics(rows, values, verdicts):
     """One table a section: minimum, typical and maximum over the corners."""
     lines = []
     for sentence, names in SECTIONS:
@@ -150,7 +167,7 @@ def characteristics(rows, values):
                      number(min(every)) if every else "",
                      spread(typical) if typical else "",
                      number(max(every)) if every else "",
-                     unit, limit_text(row), status(row, found), NETLIST.get(bench, bench)]
+                     unit, limit_text(row), status(row, verdicts), NETLIST.get(bench, bench)]
             lines.append(f"   * - {cells[0]}")
             lines += [f"     - {cell}" for cell in cells[1:]]
         lines.append("")
@@ -168,7 +185,7 @@ def corners_of(found, once):
     return ", ".join(seen) if seen else ""
 
 
-def readme_table(rows, values, configurations, once):
+def readme_table(rows, values, verdicts, configurations, once):
     """Markdown table of every row for the README, with its bench and run."""
     lines = ["| Row | Limit | Result | Unit | Corners | Status | Netlist | Run |",
              "|---|---|---|---|---|---|---|---|"]
@@ -181,7 +198,7 @@ def readme_table(rows, values, configurations, once):
             if len(found) > 3:
                 result += f" ({len(found)} values)"
             lines.append(f"| {name} | {limit_text(row)} | {result} | {row.get('unit', '')} | "
-                         f"{corners_of(found, bench in once)} | {status(row, found)} | "
+                         f"{corners_of(found, bench in once)} | {status(row, verdicts)} | "
                          f"{NETLIST.get(bench, bench)} | {configurations[name]}, bench {bench} |")
     return lines
 
@@ -288,6 +305,8 @@ def main():
     rows.update(reference_rows)
     values = dict(sopra_values)
     values.update(reference_values)
+    verdicts = read_verdicts(run / "sopra" / "report.json")
+    verdicts.update(read_verdicts(run / "sopra_ref" / "report.json"))
 
     lines = [
         "..",
@@ -295,10 +314,10 @@ def main():
         "",
         f"The tables of this section are generated from the values of {sys.argv[2]}.",
         "",
-    ] + characteristics(rows, values)
+    ] + characteristics(rows, values, verdicts)
     (ROOT / "doc" / "datasheet_tables.rst").write_text("\n".join(lines))
     once = once_benches(ROOT / "signoff" / "sopra.toml")
-    update_readme(readme_table(rows, values, configurations, once))
+    update_readme(readme_table(rows, values, verdicts, configurations, once))
     plot(run, sopra_values)
     return 0
 

@@ -455,3 +455,26 @@ negative, an error of at most 0.26 ns. With these the model bench met its rows a
 corners in signoff sim runs (model_span 384.5, 378.5 and 384 counts at typical, slow_cold and
 fast_hot; model_agreement 1 LSB at typical, the model reading 26 against the transistors' 25 at
 10% of the reference, at the row's limit); the whole of CI was not run again on them.
+
+4.20 Operating points by the transient fallback
+-----------------------------------------------
+ref_tempco, ref_branches and ground_crossing took an operating point with ``en`` low before
+their transients. In ref_tempco at the typical corner the point at -40 C failed gmin and source
+stepping and was found by ngspice's transient fallback, which leaves the state of the powered
+reference's zero-current loop and of the comparator's stages undefined at time zero. The three
+benches now start from 0 V with ``uic`` and power their supplies up in 100 ns, as the conversion
+does, and ground_crossing raises ``en`` after the supplies. No run of the three needs an
+operating point any more. Their figures did not move: tc_ref 23.444, 39.572 and 47.067 ppm/C
+and the smallest branch 300.7, 295.9 and 259.8 nA at typical, slow_cold and fast_hot, and the
+ground crossing 4,188 ns and 384.53 counts at typical, the same as from the fallback (signoff
+sim of each bench, commit 9132235, extracted reference except ref_branches).
+
+4.21 Comparator offset sweep in every mismatch sample
+-----------------------------------------------------
+ground_crossing ran, after the ramp, a static sweep of 175 us that measures the comparator's
+offset and delay against common mode. No row reads those figures, but the sweep ran in each of
+the bench's 93 runs (30 mismatch samples at each of the three corners and the three nominal
+corners) and took 33 of its 52 s of CPU time, about 51 CPU minutes of each CI run. The sweep is
+now its own bench, comp_delay, run at the three corners, whose offset and delays are printed
+rows, and ground_crossing keeps the ramp run alone (19 s at typical). The crossing and span
+figures are the same in both (signoff sim at typical, commit 9132235).

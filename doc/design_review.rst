@@ -386,3 +386,62 @@ the header's drop and the decoupling capacitor's need while the comparator's buf
 the switched rail (230 mV without it), every boundary net while off, waking and on, the wake
 and power-down at one clock edge, and the floating mux output while off. Not checked in the
 reading: mismatch, the crossings at macro level and the layout of the switched rail.
+7. Review of the reference's mirror units
+=========================================
+
+The smallest branch of the reference missed 200 nA at mean less three sigma at the fast
+crossings. Mismatch runs on one group of devices at a time put most of its spread in the core:
+the PMOS mirror units (xmp1 alone gave 5.6% of the 10.6%), the generator pair and MB, with the
+mirrors under the PTAT pairs under 2% each (SOPRA design failures, section 4.22). The proposed
+change enlarged the PMOS mirror units to four times their area at the same W/L, the generator
+pair likewise, and MB to sixteen units in four strings of four, with the units at 1.0 um to
+hold the zero-TC point. The change was read before it was built, against the specification and
+the changed netlists with a description of the change alone, by operating-point and transient
+runs of the whole macro rebuilt from those netlists at the three corners and at ff, 1.32 V,
+-40 C. The table lists what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - MB at 1.0 um lowers its W/L by 9% and raises the core current by 11.5%. The whole macro
+       then draws 6.00 uA at typical with the ramp in reset, 6.00 uA from release to the
+       reference crossing and 6.07 uA from enable to 110 us, against the specification's
+       6 uA. The description's estimate of 5.7 uA took 0.85 uA for the ramp and comparator,
+       which draw 1.27 uA.
+     - Misses a stated requirement
+     - MB's units stay at 1.1 um, so MB keeps its W/L and the core its current. The zero-TC
+       point moves, and tc_ref rises by about 8 ppm/C on the schematic, inside its limits.
+     - active_current at typical on the conversion bench
+   * - 35
+     - With the 11.5% higher current the comparator's bias line sits at 0.09 V at ss, 1.08 V,
+       -40 C, so its cascode and sink leave saturation and the comparator's tail runs 12% low.
+       The comparator's input switch, with 0.55 V of gate drive, cannot pass the larger
+       current. At the former current the line sits at 0.25 V.
+     - Risk
+     - None needed once the core keeps its current (finding 34).
+     - ground_crossing and the conversion at slow_cold
+   * - 36
+     - The description said that the sixteen MB units keep the former W/L at 1.0 um, and
+       xmp5's comment gave 18 um2 for a 32 um2 device.
+     - Wording
+     - Corrected in the netlists' comments.
+     - None needed
+
+Checked without a fault: start-up and restart from the zero state at the three corners and at
+ff, 1.32 V, -40 C, where the kick is shortest (0.135 us) and the core has latched before it
+ends, with vref within 1 mV in 2.6 to 2.7 us; the headroom of every changed device at
+slow_cold (xmn2's VDS 0.128 V, the PMOS units at least 0.29 V against 0.1 V of saturation); the
+smallest branch with nominal devices; the ramp's span (350 and 354 counts at typical and
+fast_hot); the temperature coefficient at fast_hot (46.9 ppm/C from five operating points);
+and the powered-down macro at fast_hot (15.1 nA on vdda). Not checked in the reading: the loops
+in AC, mismatch, the crossings other than ff, 1.32 V, -40 C, and the layout. One conversion at
+fast_hot in the reading, with the controller's listen line held high, stepped the mux from
+ground to the reference with two comparator edges 4 ns apart; the real conversion bench, with
+the controller, covers that sequence.

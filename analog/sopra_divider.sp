@@ -4,7 +4,7 @@
 .subckt sopra_divider vdda vss en_b pgate vdiv
 
 * npn branch
-xmp  vbe     pgate   vdda vdda sg13_lv_pmos w=4u l=2u         $ mirror unit of the reference
+xmp  vbe     pgate   vdda vdda sg13_lv_pmos w=8u l=4u ng=2    $ mirror unit of the reference
 xq   vbe     vbe     vss  vss  npn13G2 Nx=1                   $ diode-connected, VBE near 0.62 V
 
 * three NMOS of one W/L, each VGS = VBE/3 (upper two in isolated p-wells)

@@ -70,12 +70,12 @@ test: ctrl ctrl_verilator layout
 	done; exit $$status
 
 # block benches once at the crossing corners, outside CI; then the branch
-# currents with 30 mismatch samples at the crossings at -40 C, one corner
-# at a time on two cores
-CROSS_CONFIG  := sweeps/crossings.toml
-CROSS_CORNERS := slow_cold fast_hot_low fast_cold_wcs slow_hot_bcs slow_fast_cold fast_slow_cold
-CROSS_BENCHES := ref_startup ref_tempco ref_branches ref_loops ground_crossing comp_delay power_down
-CROSS_COLD    := slow_cold fast_cold_wcs slow_fast_cold fast_slow_cold
+# currents with 30 mismatch samples at the crossings at -40 C and at
+# fast_hot_low, one corner at a time on two cores
+CROSS_CONFIG   := sweeps/crossings.toml
+CROSS_CORNERS  := slow_cold fast_hot_low fast_cold_wcs slow_hot_bcs slow_fast_cold fast_slow_cold
+CROSS_BENCHES  := ref_startup ref_tempco ref_branches ref_loops ground_crossing comp_delay power_down
+CROSS_MISMATCH := slow_cold fast_cold_wcs slow_fast_cold fast_slow_cold fast_hot_low
 
 crossings: ctrl layout
 	@for corner in $(CROSS_CORNERS); do \
@@ -85,7 +85,7 @@ crossings: ctrl layout
 	            --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1 & \
 	    done; wait; \
 	done
-	@for corner in $(CROSS_COLD); do \
+	@for corner in $(CROSS_MISMATCH); do \
 	    $(SIGNOFF) sim $(CROSS_CONFIG) ref_branches --corner $$corner --samples 30 -j 2 \
 	        --out build/crossings/$$corner/ref_branches_mismatch \
 	        > build/crossings/$$corner/ref_branches_mismatch.log 2>&1 \

@@ -26,8 +26,8 @@ COLUMNS = [
     ("power_down",      "off_na",             "Off current (nA)"),
 ]
 
-# crossings at -40 C with the branch currents under mismatch
-COLD_CORNERS = ["slow_cold", "fast_cold_wcs", "slow_fast_cold", "fast_slow_cold"]
+# crossings with the branch currents under mismatch: those at -40 C and fast_hot_low
+MISMATCH_CORNERS = ["slow_cold", "fast_cold_wcs", "slow_fast_cold", "fast_slow_cold", "fast_hot_low"]
 SAMPLES = 30
 FLOOR_NA = 200
 
@@ -102,10 +102,10 @@ def branches_table(runs, corners):
 
 def main():
     if len(sys.argv) >= 3 and sys.argv[1] == "--branches":
-        corners = sys.argv[3:] or COLD_CORNERS
-        unknown = [corner for corner in corners if corner not in COLD_CORNERS]
+        corners = sys.argv[3:] or MISMATCH_CORNERS
+        unknown = [corner for corner in corners if corner not in MISMATCH_CORNERS]
         if unknown:
-            raise SystemExit(f"not a crossing at -40 C: {', '.join(unknown)}")
+            raise SystemExit(f"not a crossing run under mismatch: {', '.join(unknown)}")
         branches_table(Path(sys.argv[2]), corners)
         return
     if len(sys.argv) != 2:

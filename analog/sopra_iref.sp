@@ -54,7 +54,7 @@ xmz5 ngate   en_b    vss     vss  sg13_lv_nmos w=0.3u l=0.13u        $ pull-down
 * bias sinks, cascoded against the drain voltage of the loads
 * The sinks run in weak inversion, where only area lowers their mismatch,
 * so each is a series pair of 8 um devices within the model's range.
-xmp5  cgate      pgate  vdda   vdda sg13_lv_pmos w=8u    l=4u   ng=2    $ mirror unit as xmp1, 32 um2 for 1% matching
+xmp5  cgate      pgate  vdda   vdda sg13_lv_pmos w=8u    l=4u   ng=2    $ mirror unit, 1:1 with xmp1
 xmc3  cgate      cgate  sgate  vss  sg13_lv_nmos w=4u    l=4u           $ 16 um2: its mismatch moves only VDS
 xmn3  sgate      sgate  smid   vss  sg13_lv_nmos w=8u    l=8u           $ 128 um2 a pair for 1%, settled at release
 xmn3b smid       sgate  vss    vss  sg13_lv_nmos w=8u    l=8u           $ series half of xmn3

@@ -63,25 +63,29 @@ each of them, outside CI. The crossings are defined in ``sweeps/crossings.toml``
 2. Results
 ==========
 
-The figures below were made on 2026-12-25 by the ``signoff sim`` commands of ``make
-crossings``, one run of each bench at each corner, on the circuit as repaired after the review
-of the signed-off design. The reference is its extraction from the drawn layout, except in
-ref_branches and ref_loops, which probe and open the schematic of the reference core because
-the flat extraction keeps neither device names nor the loops' break points. The ramp,
+The figures below were made on 2026-12-26 by the ``signoff sim`` commands of ``make
+crossings`` at commit f728d19, one run of each bench at each corner, on the circuit with the
+reference's enlarged mirror units, PTAT generator and sixteen-unit MB. The reference is its
+extraction from the drawn layout, except in ref_branches and ref_loops, which probe and open the
+schematic of the reference core because the flat extraction keeps neither device names nor the
+loops' break points. The ramp,
 comparator and mux are schematics with estimated wire loads, and power_down runs the whole
 macro. The columns are, in order, ref_startup (settling from enable and vref), ref_tempco (box
 method over -40 to 85 C at the corner's process and supply), ref_branches (the least branch and
-the divider), ref_loops (the four loops), ground_crossing (release to the ground crossing, the
-comparator's offset and delay at ground, and the ramp's span in clocks) and power_down.
+the divider), ref_loops (the four loops), ground_crossing (release to the ground crossing and
+the ramp's span in clocks), comp_delay (the comparator's offset and delay at ground) and
+power_down.
 
-No block stopped working and no figure missed the limit of its row at any crossing where the
-run completed. The temperature coefficient is largest fast and hot at 1.08 V (46 ppm/C against
-150), the least branch is 255 nA in the same crossing, and the ramp spans 339 to 473 counts
-against 256 to 560. The comparator's delay stays between 112 and 140 ns. The largest
-powered-down vdda current is 12.5 nA, fast and hot at 1.08 V. The power_down run at slow_cold
-stopped with 'timestep too small' in the npn13G2 37.5 ns into the supply ramp, with the
-reference at zero current and cold; it is listed as stopped in the table and is a miss of this
-record, not of a row, since the powered-down rows bind at fast_hot. The timestep stalls of the
+No block stopped working, and at no crossing did a figure miss the limit of its row, except
+the whole macro's sleep current at fast_hot_low (146.9 nA against 50 nA). It misses there as at
+fast_hot, where it is on the pending list, since the logic's leakage on vddd sets it. The
+temperature coefficient is largest fast and hot at 1.08 V (54.5 ppm/C against 150), the least
+branch is 251.2 nA in the same crossing, and the ramp spans 334.6 to 473.3 counts against 256 to
+560. The comparator's delay stays between 110.6 and 140.5 ns. The reference settles within
+3.6 to 5.3 us, slower than in the previous record (1.76 to 2.49 us) as pgate now carries
+four times the PMOS gate area, and far inside 25 us. The largest powered-down vdda current is 12.95 nA, fast and
+hot at 1.08 V. The power_down run at slow_cold, which stopped in the npn13G2 in the previous
+record (SOPRA design failures, section 4.18), completed in this one. The timestep stalls of the
 npn13G2 at -40 C, met in the first pass of these runs, are in SOPRA design failures, section
 1.13.
 
@@ -91,25 +95,29 @@ npn13G2 at -40 C, met in the first pass of these runs, are in SOPRA design failu
 =================================
 
 Every branch of the reference must carry at least 200 nA, and the spread of the smallest branch
-under mismatch is widest at -40 C. ``make crossings`` therefore also runs ref_branches with 30
-fixed mismatch samples at each of the four crossings at -40 C: slow_cold, fast_cold_wcs,
-slow_fast_cold and fast_slow_cold. As in section 2, ref_branches probes the schematic of the
-reference core. At slow_cold, the sign-off configuration judges the same figure in three rows:
-every sample at least 200 nA, the mean minus three sigma at least 200 nA, and the sigma, which
-is printed.
+under mismatch is widest at -40 C and in the fast crossings. ``make crossings`` therefore also
+runs ref_branches with 30 fixed mismatch samples at each of the four crossings at -40 C
+(slow_cold, fast_cold_wcs, slow_fast_cold and fast_slow_cold) and at fast_hot_low. As in
+section 2, ref_branches probes the schematic of the reference core. At fast_cold_wcs,
+fast_slow_cold and fast_hot_low, the crossing configuration judges the figure in two rows,
+every sample at least 200 nA and the mean minus three sigma at least 200 nA. The sign-off
+configuration judges it at fast_hot, the CI corner where its mean less three sigma is least, in
+the same two rows and a third that prints the sigma.
 
 The following table gives, for each crossing, the samples that gave a value out of 30, the
 least smallest branch with the branch that carried it and its sample number, the mean and the
 sigma of the smallest branch over the samples, and the mean minus three sigma. Its last column
 lists every sample whose smallest branch is under 200 nA, with its current and the branch that
-carried it; the reason for each such branch is given after the table.
+carried it.
 
 .. include:: crossings_branches.rst
 
-The runs were made on 2026-12-25 by the ``signoff sim`` commands of ``make crossings``, on the
-reference as repaired after the review of the signed-off circuit. No sample of any crossing
-carries a smallest branch under 200 nA. The closest is 200.5 nA at fast_cold_wcs (ff, 1.08 V,
--40 C, passives at wcs), in the input side of the second PTAT follower, whose share of its tail
-follows the mismatch of that follower's pair and mirror. The mean minus three sigma is under
-200 nA at fast_cold_wcs (182.9 nA) and at fast_slow_cold (198.5 nA), where that branch spreads
-by about 10%. At slow_cold, where the project binds it, it is 269.3 nA.
+The runs were made on 2026-12-26 by the ``signoff sim`` commands of ``make crossings`` at
+commit f728d19. No sample of any crossing carries a smallest branch under 200 nA, and the mean
+minus three sigma is at least 218.2 nA everywhere. The closest sample is 231.3 nA at
+fast_hot_low (ff, 1.08 V, 85 C, passives at bcs), in the input side of the PTAT generator
+(raise_in), and the least mean minus three sigma is 218.2 nA in the same crossing, with
+219.1 nA at fast_cold_wcs. The smallest branch now spreads by 4.3% to 5.7% of its mean at the
+fast crossings. At commit 0fc4f54, before the mirror units were enlarged, it spread by 10.6% at
+fast_cold_wcs and 10.0% at fast_slow_cold, where its mean minus three sigma was 182.9 and
+198.5 nA.

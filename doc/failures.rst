@@ -478,3 +478,49 @@ corners) and took 33 of its 52 s of CPU time, about 51 CPU minutes of each CI ru
 now its own bench, comp_delay, run at the three corners, whose offset and delays are printed
 rows, and ground_crossing keeps the ramp run alone (19 s at typical). The crossing and span
 figures are the same in both (signoff sim at typical, commit 9132235).
+
+4.22 Smallest branch spread at the fast crossings
+-------------------------------------------------
+The smallest branch, the second PTAT follower's input side xa2, had a sigma of 28.7 nA (10.6%)
+at ff, 1.08 V, -40 C with wcs passives, so its mean less three sigma was 182.9 nA against the
+specification's 200 nA, and 198.5 nA at fs, 1.08 V, -40 C and at ff, 1.08 V, 85 C. Runs of
+ref_branches with 30 samples and the kit's mismatch switched off (``mm_ok=0``) on every device
+but one group gave the shares of xa2's sigma at the first of these: the core 8.9% (xmp1 alone
+5.6%, since its threshold moves every copy of pgate), the generator pair and its mirror 4.2%,
+MB 3.6%, the other PMOS copies of the core 2.9%, MR 2.4%, xmn1, xmn2 and the cascode 2.2%, the
+tail mirror 1.7%, the split mirror under the pair 1.8%, and the pair, the first follower and the
+divider under 0.1% each (schematic, commit 0fc4f54). Every branch at core level spread by 9 to
+11%, so scaling the followers alone would have moved the smallest branch elsewhere. The PMOS
+mirror units are now four times their area at the same W/L (8 um by 4 um), the generator pair
+four times (xmd1 10 um by 2 um, xmd2 ten of those), and MB sixteen units in four strings of
+four at the former W/L. At the three CI corners and the five crossings the smallest branch now
+has mean less three sigma of 218.2 to 286.4 nA and no sample under 231 nA (SOPRA crossings,
+section 3). The ramp current spreads less with the core, and the span's sigma at typical fell
+from 4.77% to 3.93% (ground_crossing, 30 samples, extracted reference, branch commit a5c2746).
+
+4.23 Larger split mirrors against the zero-TC point
+---------------------------------------------------
+The split mirrors xm1a:xm1b and xm2a:xm2b at 8 um by 8 um, with the PMOS mirror units at four
+times their area, raised tc_ref at fast_hot from 57.3 ppm/C to 93.0 ppm/C, and at 8 um by 4 um
+in two fingers to 150.0 ppm/C (ref_tempco on the schematic, scratch sizes). xmm1 and xmm2 at
+16 um by 8 um added 10 ppm/C there. These mirrors carry under 2% of the smallest branch's
+spread each, so they keep their sizes.
+
+4.24 MB's units against the zero-TC point and the core current
+--------------------------------------------------------------
+Sixteen MB units at 1.1 um by 2 um, the former W/L, raised tc_ref on the schematic to 32.6, 32.8
+and 63.1 ppm/C at typical, slow_cold and fast_hot against 25.5, 37.6 and 55.3 ppm/C with four
+units. Units of 1.0 um brought it back to 24.6, 39.4 and 46.2 ppm/C, but lowered MB's W/L by 9%
+and raised the core current by 11.5%, and the macro then drew 6.0 to 6.07 uA at typical against
+the specification's 6 uA (SOPRA design review, finding 34). A scan of the unit's length at the
+former W/L (ref_tempco and ref_branches on the schematic) gave 29.6 ppm/C at typical with
+1.21 um by 2.2 um and 27.4 ppm/C with 1.32 um by 2.4 um, with fast_hot still at 63 ppm/C, and
+lowered the reference's current by 5% and 10%. No length kept the current within 1%, so the
+units are 1.1 um by 2 um. On the extraction tc_ref is 30.2, 34.5 and 54.5 ppm/C (signoff run
+of the drawn reference, branch commit 8d820fb).
+
+4.25 Sixteen MB units in the widest row
+---------------------------------------
+The sixteen MB units placed in the row of the sinks and the core's NMOS widened the drawn
+reference from 187.3 um to 226.7 um. In the shorter row of the PTAT mirrors and pull-downs the
+cell is 180.7 um by 148.2 um, with DRC and LVS clean.

@@ -494,8 +494,8 @@ divider under 0.1% each (schematic, commit 0fc4f54). Every branch at core level 
 mirror units are now four times their area at the same W/L (8 um by 4 um), the generator pair
 four times (xmd1 10 um by 2 um, xmd2 ten of those), and MB sixteen units in four strings of
 four at the former W/L. At the three CI corners and the five crossings the smallest branch now
-has mean less three sigma of 218.2 to 286.4 nA and no sample under 231 nA (SOPRA crossings,
-section 3). The ramp current spreads less with the core, and the span's sigma at typical fell
+has mean less three sigma of 218.2 to 286.4 nA and no sample under 231 nA (SOPRA crossing
+corners, section 3). The ramp current spreads less with the core, and the span's sigma at typical fell
 from 4.77% to 3.93% (ground_crossing, 30 samples, extracted reference, branch commit a5c2746).
 
 4.23 Larger split mirrors against the zero-TC point

@@ -18,7 +18,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 STARTUP  := build/signoff/sopra.sim.ref_startup/spec/ref_startup/typical/startup.txt
 
-.PHONY: ctrl layout conversion test plots crossings mismatch clean
+.PHONY: ctrl layout conversion test plots crossings mismatch sweep clean
 
 ctrl: $(VVP)
 
@@ -61,7 +61,7 @@ conversion: ctrl layout
 # the own scripts' tests, then the sign-off of every configuration; a
 # failed one fails the test
 TESTS := tests/test_layout_rules.py tests/test_model.py tests/test_flow_figures.py \
-         tests/test_controller_runner.py
+         tests/test_controller_runner.py tests/test_sweep_table.py
 
 test: ctrl ctrl_verilator layout
 	@status=0; for test in $(TESTS); do $(PYTHON) $$test || status=1; done; \
@@ -102,6 +102,23 @@ mismatch: ctrl layout
 	        --out build/mismatch/fraction_$$fraction > build/mismatch_$$fraction.log 2>&1; \
 	done
 	$(PYTHON) scripts/mismatch_table.py build/mismatch > doc/mismatch_table.rst
+
+# whole conversion at 12 fractions over 0 to 1.1 of the reference, none of
+# them CI's, at the three corners, four runs at a time, outside CI. A run
+# that stops or misses is a listed miss in the table; a missing or garbled
+# log fails the table.
+SWEEP_FRACTIONS := 0.02,0.13,0.21,0.27,0.35,0.44,0.58,0.66,0.74,0.83,0.94,1.05
+SWEEP_CORNERS   := typical,slow_cold,fast_hot
+SWEEP_COMMIT     = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with uncommitted changes')
+
+sweep: ctrl layout
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(SWEEP_CORNERS) --at fraction=$(SWEEP_FRACTIONS) \
+	    --samples 0 -j 4 --out build/sweep > build/sweep.log 2>&1 \
+	    || echo "signoff sim reported a failed run, see build/sweep.log and the table"
+	$(PYTHON) scripts/sweep_table.py build/sweep --corners $(SWEEP_CORNERS) \
+	    --fractions $(SWEEP_FRACTIONS) --commit "$(SWEEP_COMMIT)" > build/sweep_table.rst
+	mv build/sweep_table.rst doc/sweep_table.rst
 
 # datasheet plots: reference start-up, drawn reference
 plots: doc/ref_startup.png doc/sopra_ref_layout.png

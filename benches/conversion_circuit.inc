@@ -6,6 +6,16 @@
 * A voltage tolerance of 0.1 uV: with the default of 1 uV some conversions
 * stopped with 'timestep too small' at the comparator's first edge.
 .options vntol=1e-7
+
+* A charge tolerance of 1 fC: with the default of 10 fC the time step grew
+* past the kit cells' small internal charges, and in the comparator edge
+* bench a step register flop flipped within one step with no clock edge.
+* KLU as the direct solver: with the default one the conversion at slow_cold
+* and 0.27 of the reference stopped with 'timestep too small' at the
+* comparator's third edge. KLU breaks .noise, so both are set here and not
+* in the configuration's options.
+.options chgtol=1e-15
+.options klu
 .include analog/sopra_adc.sp
 
 * supplies, powered up in 100 ns
@@ -17,10 +27,13 @@ Vddd       vddd       0 PWL(0 0 100n {vddd})
 * macro's vddd on its own source, for the energy of a conversion
 Vddd_macro vddd_macro 0 PWL(0 0 100n {vddd})
 
-* 8 MHz clock, 2 ns edges through 1 kOhm into a kit buffer
+* 8 MHz clock, 2 ns edges through 1 kOhm into the controller's input pin
+* The bridge reads the pin itself. A kit buffer there held about 40% of the
+* run's accepted time points and 70% of its CPU time, and nothing in the
+* macro takes the clock.
 Vclk    clk_source 0 PULSE(0 {vddd} 10n 2n 2n 60.5n 125n)
 Rclk    clk_source clk_pad 1k                       $ clock source impedance
-Xbufclk clk_pad_buf clk_pad vddd 0 sg13g2_buf_1     $ smallest kit buffer, one load
+Cclk    clk_pad    0       5f                       $ controller input pin and wire
 
 * reset release, then start
 Vrst    rst_source   0 PWL(0 0 150n 0 152n {vddd})
@@ -41,7 +54,7 @@ Xadc vdda vddd_macro 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out ste
 + sopra_adc
 
 * controller
-Ain [clk_pad_buf rst_pad start comp_out step0_out step1_out]
+Ain [clk_pad rst_pad start comp_out step0_out step1_out]
 + [d_clk d_rst_n d_start d_comp d_step0 d_step1] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
@@ -146,4 +159,7 @@ if valid_end
 else
   echo "valid low at the end: no code error, times or currents"
 end
+
+* run time and time points, for the sweep's table
+rusage time accept rejected
 .endc

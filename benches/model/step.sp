@@ -49,6 +49,12 @@ XCwsr   sel_reference 0 cparasitic c=3f
 * of 1 uV the run stopped with 'timestep too small' at the comparator's edge
 .options vntol=1e-7
 
+* the conversion deck's charge tolerance and solver: with the defaults the
+* mux moved 0.17 ns after comp_out's mid-rail at fast_hot and vin was
+* already 22 mV off, against 0.88 ns with these
+.options chgtol=1e-15
+.options klu
+
 .control
 save v(ramp_reset) v(comp_out) v(vmux) v(vin) v(vddd)
 

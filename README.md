@@ -183,9 +183,11 @@ Icarus Verilog, Verilator with g++, Yosys and OpenROAD with the stock OpenROAD-f
 under `FLOW_HOME`, KLayout with the klayout module of `python3`, and the IHP SG13G2 kit under
 `PDK_ROOT`.
 
-Two longer runs stay outside CI and are recorded in `doc/`. `make crossings` runs the block
-benches once at the crossing corners of `sweeps/crossings.toml`, and `make mismatch` runs the
-whole conversion with 10 fixed mismatch seeds at 10% and 90% of the reference.
+Three longer runs stay outside CI and are recorded in `doc/`. `make crossings` runs the block
+benches once at the crossing corners of `sweeps/crossings.toml`, `make mismatch` runs the
+whole conversion with 10 fixed mismatch seeds at 10% and 90% of the reference, and `make sweep`
+runs the whole conversion at 12 fractions from 0.02 to 1.05 of the reference, none of them CI's,
+at the three corners, four at a time.
 
 ## 4. Operation
 
@@ -200,3 +202,4 @@ described in the datasheet, section 5 (Conversion timing).
 - `doc/failures.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the block benches at the crossing corners, from `make crossings`.
 - `doc/mismatch.rst`: the whole conversion with 10 fixed mismatch seeds, from `make mismatch`.
+- `doc/sweep_table.rst`: the whole conversion at 12 fractions and three corners, from `make sweep`.

@@ -27,13 +27,13 @@ Vddd       vddd       0 PWL(0 0 100n {vddd})
 * macro's vddd on its own source, for the energy of a conversion
 Vddd_macro vddd_macro 0 PWL(0 0 100n {vddd})
 
-* 8 MHz clock, 2 ns edges through 1 kOhm into the controller's input pin
-* The bridge reads the pin itself. A kit buffer there held about 40% of the
-* run's accepted time points and 70% of its CPU time, and nothing in the
-* macro takes the clock.
+* 8 MHz clock, 2 ns edges through 1 kOhm into the controller's bridge
+* Nothing in the macro takes the clock. A kit buffer before the bridge cost
+* about 70% of the run's CPU time, and a 5 fF pin capacitance half of the
+* rest, for an edge delay of 5 ps, so the bridge reads the pad unloaded,
+* as it reads rst_pad.
 Vclk    clk_source 0 PULSE(0 {vddd} 10n 2n 2n 60.5n 125n)
 Rclk    clk_source clk_pad 1k                       $ clock source impedance
-Cclk    clk_pad    0       5f                       $ controller input pin and wire
 
 * reset release, then start
 Vrst    rst_source   0 PWL(0 0 150n 0 152n {vddd})

@@ -24,8 +24,10 @@ xcin tail_source mux_out tail_source tail_source sg13_lv_pmos w=3u l=3u
 vtail tail_source 0 0.75
 xcw  mux_out 0 cparasitic c=5f
 
-* a 5 ns step limit: the npn13G2 stalls at start-up, cold or under mismatch
-.tran 20n 12u 0 5n uic
+* A charge tolerance of 1 fC: with the default of 10 fC some mismatch
+* samples stopped with 'timestep too small' in the npn13G2 during the kick.
+.options chgtol=1e-15
+.tran 20n 12u 0 20n uic
 
 .control
 * one start-up transient at each temperature

@@ -524,3 +524,134 @@ of the drawn reference, branch commit 8d820fb).
 The sixteen MB units placed in the row of the sinks and the core's NMOS widened the drawn
 reference from 187.3 um to 226.7 um. In the shorter row of the PTAT mirrors and pull-downs the
 cell is 180.7 um by 148.2 um, with DRC and LVS clean.
+
+4.26 Clock path holding most of the conversion's time points
+------------------------------------------------------------
+The conversion bench fed its 8 MHz clock through 1 kOhm into a kit buffer whose output the
+controller's bridge read, although nothing in the macro takes the clock. In 6 us of the deck at
+typical (scratch copies of commit 0fc4f54, former settings) the run took 5,351 accepted time
+points and 41.9 s with the buffer, 3,158 points and 15.0 s with the bridge on the source's RC
+node (1 kOhm into 5 fF), and 817 points and 4.0 s with the clock held low. With KLU and a charge
+tolerance of 1 fC (sections 4.27 and 4.28), a conversion at typical and 0.5 took 50,221 points
+and 212 s of CPU with a 5 fF pin, against 24,555 points and 104.5 s with none, at the same
+stamps, since the solver followed the 5 ps time constant to 0.1 uV after every corner of the
+clock. The bridge now reads the 1 kOhm pad unloaded, as it reads the reset pad, so the clock
+keeps its 2 ns edges and its source impedance. A conversion costs 104 to 120 s of CPU against
+571 to 585 s before.
+
+4.27 Conversion stopped at slow_cold and 0.27 of the reference
+--------------------------------------------------------------
+With the buffered clock, gear, reltol 1e-4 and vntol 1e-7, the conversion at slow_cold with the
+input at 0.27 of the reference stopped with 'timestep too small' at 80.24 us in the divider's
+npn13G2, at the comparator's third edge, on every run. Scratch runs of that deck, one change at
+a time, gave the results in the following table (CPU seconds of one conversion; wall seconds
+where marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock and solver
+     - slow_cold 0.27
+     - Other cases
+     - Time
+   * - kit buffer, default solver
+     - stops at 80.24 us
+     - typical 0.5, fast_hot 0.9, slow_cold 0.13 complete
+     - 608 to 726 s wall
+   * - kit buffer, npn13G2 without self-heating
+     - stops at 45.63 us
+     -
+     -
+   * - kit buffer, trap, vntol 1e-7
+     - completes, -0.12 LSB
+     -
+     - 485 to 526 s wall
+   * - kit buffer, trap, default vntol
+     - stops at 32.87 us
+     - fast_hot 0.9 ends with stamps out of order, a false conversion
+     -
+   * - kit buffer, KLU
+     - completes, -0.12 LSB
+     - six others complete with the default solver's codes
+     - as the default solver
+   * - kit buffer, vntol 1e-8 or chgtol 1e-16
+     - completes, -0.12 LSB
+     -
+     -
+   * - kit buffer, minimum Schmitt-trigger output in the comparator
+     - completes
+     - slow_cold 0.13 stops at 39.09 us, fast_hot 0.41 and 0.9 read code 0, typical 0.008 ends
+       with stamps out of order
+     -
+   * - RC node, default solver
+     - completes, code 69
+     - typical 0.5 and 0.008, fast_hot 0.9, slow_cold 0.13 complete, same codes
+     - 176 to 181 s
+   * - RC node, KLU
+     - completes, code 69
+     - 18 sweep runs at typical and slow_cold all within 1.5 LSB
+     - 170 to 174 s
+   * - RC node, KLU, chgtol 1e-16
+     -
+     - typical 0.5 completes, code 128
+     - 262 s
+   * - RC node, KLU, chgtol 1e-15
+     - completes, code 69
+     - 36 sweep runs all within 1.5 LSB
+     - 196 to 212 s
+   * - unloaded node, KLU, chgtol 1e-15 (kept)
+     - completes
+     - 36 runs of ``make sweep`` all within 1.5 LSB (SOPRA sweep record)
+     - 104 to 129 s
+
+The lighter clock changes every time step of the run, so its completing shows only that the stop
+was numerical. KLU is kept because it took this conversion through with the buffered clock too,
+and ran 1 to 6% faster. The charge tolerance is kept for section 4.28, at 24% more run time than
+KLU alone. Both are set in the transient decks that need them (the conversion's circuit, the
+comparator edge bench and the model's step deck), not in the configuration's options, because
+KLU breaks ``.noise``.
+
+4.28 Step register switched within one time step
+------------------------------------------------
+In the first comparator edge runs with the configuration's settings alone, a flop of the step
+register switched at typical within one 0.85 ns time step as comp rose through mid-rail at the
+ground crossing, with the step clock low before and after. The real clock edge 1 ns later stepped
+the register again, and the mux went from ground to the reference, skipping the input. vntol
+1e-7 gave the same. At fast_hot, with KLU, the second flop switched 13.4 ns after the clock edge
+in a 0.35 ns step, and the register ended past the reference. With chgtol 1e-15 or 1e-16, with
+or without KLU, each flop switched 0.15 to 0.17 ns after a rising clock edge and at no other time.
+The default charge tolerance of 10 fC lies above the charge of a kit cell's internal node (about
+1 fF at 1.3 V), so the error control lets the step grow across those nodes. The conversion
+decks, the comparator edge bench and the model's step deck now set chgtol 1e-15.
+
+4.29 Model step deck's mux ahead of the comparator output
+---------------------------------------------------------
+With the former settings the model's step deck at fast_hot measured a step delay of 0.17 ns,
+with vin 22 mV below its level at comp_out's mid-rail, so the mux had started to switch before
+the comparator's output got there. With chgtol 1e-15 and KLU the delay is 0.88 ns with vin
+undisturbed, 1.14 ns at typical (1.16 ns before) and 1.75 ns at slow_cold (1.77 ns before). The
+negative step delay of section 4.19 was probably of the same kind.
+
+4.30 Comparator's o1 turning back at the ground crossing
+--------------------------------------------------------
+The step register steps the mux as soon as comp passes its clock buffer's threshold, so at the
+ground crossing o1 turned back at 0.47 V at typical before it reached 10% of vdda. The comparator
+edge bench takes its rising output edge at the input's crossing and its falling edge at the step
+to the reference, where o1 reaches 10% first at the three corners.
+
+4.31 Analysis time read as CPU time
+-----------------------------------
+ngspice's "Total analysis time" reads wall-clock time on these machines: two runs of a small deck
+on one core printed 151 s each for 58 s of user time. The sweep record labels its run time as wall
+clock, and the CPU figures of these sections come from each ngspice process's user and system
+time.
+
+4.32 Step limit of the tempco bench
+-----------------------------------
+ref_tempco limited its time step to 5 ns because the npn13G2 stalled at start-up under mismatch
+(section 4.4). With a limit of 20 ns, sample 17 of 30 at typical stopped with 'timestep too small'
+in the npn13G2 at 1.38 us, during the kick, and with KLU sample 29 stopped there instead. With a
+charge tolerance of 1 fC and the 20 ns limit, all 30 samples and the three corners complete with
+the same figures (tc_ref 30.24, 34.475 and 54.46 ppm/C, tc_ref_mismatch 21.78 to 43.34 ppm/C over
+30 samples), in 29 s of CPU a run against 55 s (signoff sim on the merged design, extracted
+reference). The bench now sets chgtol 1e-15 and keeps the 20 ns step.

@@ -601,7 +601,8 @@ where marked).
      - 196 to 212 s
    * - unloaded node, KLU, chgtol 1e-15 (kept)
      - completes
-     - 36 runs of ``make sweep`` all within 1.5 LSB (SOPRA sweep record)
+     - 36 runs of ``make sweep`` all within 1.5 LSB (SOPRA conversion
+       sweep)
      - 104 to 129 s
 
 The lighter clock changes every time step of the run, so its completing shows only that the stop

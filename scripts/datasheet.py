@@ -21,6 +21,7 @@ NETLIST = {
     "ref_branches":         "schematic",
     "ground_crossing":      "extracted reference, schematic cells",
     "comp_delay":           "extracted reference, schematic cells",
+    "comp_edge":            "extracted reference, schematic cells",
     "comp_noise":           "extracted reference, schematic cells",
     "conversion":           "extracted reference, schematic cells",
     "conversion_verilator": "extracted reference, schematic cells",
@@ -42,7 +43,9 @@ SECTIONS = [
       "raw_error_90", "range_ends", "range_limits", "ramp_counts", "span_mismatch", "span_sigma",
       "ground_crossing",
       "ground_crossing_corners", "ground_crossing_mismatch", "comparator_offset",
-      "comparator_delay", "comparator_delay_change", "comparator_noise", "code_noise_90",
+      "comparator_delay", "comparator_delay_change", "comp_o1_fall", "comp_rise", "comp_o1_rise",
+      "comp_fall", "comp_step_fall", "comp_edge_charge", "comp_edge_peak", "comparator_noise",
+      "code_noise_90",
       "verilator_conversion"]),
     ("The supply currents are given in the following rows.",
      ["active_current", "off_current", "sleep_current", "conversion_energy"]),
@@ -149,6 +152,9 @@ def status(row, verdicts):
 
 def characteristics(rows, values, verdicts):
     """One table a section: minimum, typical and maximum over the corners."""
+    listed = {name for _, names in SECTIONS for name in names}
+    if set(rows) - listed:
+        raise DatasheetError(f"rows in no section: {', '.join(sorted(set(rows) - listed))}")
     lines = []
     for sentence, names in SECTIONS:
         lines += [sentence, "", ".. list-table::", "   :header-rows: 1", "",

@@ -202,4 +202,4 @@ described in the datasheet, section 5 (Conversion timing).
 - `doc/failures.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the block benches at the crossing corners, from `make crossings`.
 - `doc/mismatch.rst`: the whole conversion with 10 fixed mismatch seeds, from `make mismatch`.
-- `doc/sweep_table.rst`: the whole conversion at 12 fractions and three corners, from `make sweep`.
+- `doc/sweep.rst`: the whole conversion at 12 fractions and three corners, from `make sweep`.

@@ -656,3 +656,11 @@ charge tolerance of 1 fC and the 20 ns limit, all 30 samples and the three corne
 the same figures (tc_ref 30.24, 34.475 and 54.46 ppm/C, tc_ref_mismatch 21.78 to 43.34 ppm/C over
 30 samples), in 29 s of CPU a run against 55 s (signoff sim on the merged design, extracted
 reference). The bench now sets chgtol 1e-15 and keeps the 20 ns step.
+
+4.33 Error before calibration against an earlier design's stamps
+-----------------------------------------------------------------
+The conversion bench computed the error before calibration against fixed stamps of an earlier
+design (n0 68 and n2 - n0 749 half periods), where the typical corner gave 70 and 769, so the
+printed error at half the reference read 3.93 LSB at typical, where a converter set to its own
+design point reads about 0. The fixed stamps are now this design's at the typical corner, n0 69
+and n2 - n0 767, which every fraction of ``make sweep`` at commit bd261cf gave.

@@ -25,7 +25,9 @@ The reference biases a diode-connected npn13G2 from a current reference whose MO
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
 subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (section 6). The current
 reference's pair is 1:8, with a cascode on its large side, and the divider's top follower is
-twice as long as the lower two, so the reference holds against the supply (section 8). The ramp is a
+twice as long as the lower two, so the reference holds against the supply (section 8). Its PMOS
+mirror units, the PTAT generator's pair and MB are drawn large for matching, so that every
+branch keeps its 200 nA under mismatch at the fast and cold corners (section 7). The ramp is a
 cascoded PMOS mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input
 pair with a built-in offset, so the ramp always crosses ground after its release. The offset is
 27 to 36 mV over the three corners in the model bench's block runs of the clean-clone run named
@@ -194,6 +196,15 @@ wire loads. "Model" is the real-number model with parameters from block runs on 
 The noise rows are estimates from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
+The error before calibration (raw_error_90) is the error of a converter that uses the typical
+corner's fixed stamps, n0 of 69 and n2 - n0 of 767 half periods, in place of its own, so it
+shows what the calibration removes at each corner. The comparator's edge rows (comp_o1_fall to
+comp_edge_peak) give the output edges of its second stage and of its output inverter in the
+macro, with the two kit buffers on ``comp``, and the charge and peak current drawn from
+``vddd`` at an edge. The conversion decks solve with KLU and a charge tolerance of 1 fC, which
+the step register's kit cells need to switch only at their clock edges (SOPRA design failures,
+sections 4.27 and 4.28).
+
 .. include:: datasheet_tables.rst
 
 5. Conversion timing
@@ -252,7 +263,7 @@ of ``signoff/sopra_ref.toml``.
 The reference's start-up from enable at the typical corner, on the extracted reference, is
 shown below (vref, the kick device's gate and the supply current). It is made by ``make
 plots`` with ``scripts/plot_startup.py`` from the ref_startup bench of ``signoff/sopra.toml``,
-run by ``signoff sim`` at the typical corner on 2026-12-25.
+run by ``signoff sim`` at the typical corner on 2026-12-26.
 
 .. image:: ref_startup.png
 
@@ -264,7 +275,7 @@ to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png
 
-The drawn reference, 187 um by 153 um, is shown below. It is made by ``make plots`` with
+The drawn reference, 180.7 um by 148.2 um, is shown below. It is made by ``make plots`` with
 ``scripts/plot_layout.py``.
 
 .. image:: sopra_ref_layout.png

@@ -75,7 +75,7 @@ and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow
 (`make flow`).
 
 The reference is drawn by `layout/sopra_ref.py` (`make layout`) into `build/layout/sopra_ref.gds`,
-from the kit's PCells, and is 187 um by 153 um. Each PTAT pair is one common-centroid row of 25
+from the kit's PCells, and is 180.7 um by 148.2 um. Each PTAT pair is one common-centroid row of 25
 fingers with a dummy at each end, the 1:1 NMOS mirrors are interdigitated, and the divider's two
 upper NMOS sit in isolated p-wells. The picture below is made by `make plots` with
 `scripts/plot_layout.py`.
@@ -171,14 +171,16 @@ One conversion at half the reference, at the typical corner, is run by the follo
 
 The test, as CI runs it, builds the controller for Icarus and for Verilator and the
 reference's layout, runs the own scripts' tests (`tests/test_layout_rules.py`,
-`tests/test_model.py`, `tests/test_flow_figures.py`, `tests/test_controller_runner.py`) and
+`tests/test_model.py`, `tests/test_flow_figures.py`, `tests/test_controller_runner.py`,
+`tests/test_sweep_table.py`) and
 then `signoff run` on each
 configuration in `signoff/`.
 
     make test
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints
-`signoff/pending` and its wall time. It needs ngspice with d_cosim and its vlnggen script,
+`signoff/pending`, its wall time and the CPU time of everything it ran. The CPU time must stay
+under 180 minutes, so that CI also finishes within 120 minutes on a machine of 2 cores. It needs ngspice with d_cosim and its vlnggen script,
 Icarus Verilog, Verilator with g++, Yosys and OpenROAD with the stock OpenROAD-flow-scripts
 under `FLOW_HOME`, KLayout with the klayout module of `python3`, and the IHP SG13G2 kit under
 `PDK_ROOT`.

@@ -3,8 +3,10 @@ sopra_ref start-up and restart settling
 * ref_startup.sp  -  reference settling after enable and restart
 * ---------------------------------------------------------------------------
 
-* supply and enable, 1 kOhm source with 1 ns edges
-vdd  vdda 0 {vdd}
+* supply, powered up in 100 ns; enable, 1 kOhm source with 1 ns edges
+* The run starts from 0 V (uic): an operating point with the reference off
+* fails at -40 C and falls back to a transient one with undefined states.
+vdd  vdda 0 pwl(0 0 100n {vdd})
 ven  en_source 0 pwl(0 0 2u 0 2.001u {vdd} 30u {vdd} 30.001u 0 34u 0 34.001u {vdd})
 ren  en_source en 1k
 
@@ -24,7 +26,7 @@ vtail tail_source 0 0.75
 xcw  mux_out 0 cparasitic c=5f
 
 * a 10 ns step limit: the npn13G2 stalls at start-up when cold
-.tran 20n 60u 0 10n
+.tran 20n 60u 0 10n uic
 
 .control
 run

@@ -9,7 +9,10 @@ sopra_ref line regulation, PSRR and output noise
 * supply with an AC source for PSRR and noise, enable through 1 kOhm:
 * high for the operating point, a rising edge at 1 us in each transient,
 * at the level of the stepped supply
-vdd  vdda 0 dc {supply} ac 1
+* The transients start from 0 V (uic) with the supply powered up in
+* 100 ns: their operating point with the reference off fails at -40 C and
+* falls back to a transient one with undefined states.
+vdd  vdda 0 dc {supply} ac 1 pwl(0 0 100n {supply})
 ven  en_source 0 dc {supply} pwl(0 0 1u 0 1.001u {supply})
 ren  en_source en 1k
 
@@ -55,7 +58,7 @@ save v(vref)
 foreach level 1.08 1.32
   alterparam supply = $level
   reset
-  tran 20n 12u 0 10n
+  tran 20n 12u 0 10n uic
   meas tran vend find v(vref) at=12u
   set vref_$level = $&vend
   echo "supply_v = $level vref_v = $&vend"

@@ -467,7 +467,15 @@ does, and ground_crossing raises ``en`` after the supplies. No run of the three 
 operating point any more. Their figures did not move: tc_ref 23.444, 39.572 and 47.067 ppm/C
 and the smallest branch 300.7, 295.9 and 259.8 nA at typical, slow_cold and fast_hot, and the
 ground crossing 4,188 ns and 384.53 counts at typical, the same as from the fallback (signoff
-sim of each bench, commit 9132235, extracted reference except ref_branches).
+sim of each bench, commit 9132235, extracted reference except ref_branches). With the enlarged
+mirror units (section 4.22) the clean-clone run of commit 26e27e7 noted the same fallback in
+ref_startup and in the line regulation transients of ref_supply at slow_cold, whose operating
+points were taken with ``en`` low. Both now start their transients from 0 V with ``uic`` and a
+supply ramp of 100 ns, and ref_supply keeps its operating point with ``en`` high for .ac and
+.noise, which converges by gmin stepping. The start-up settles in 4.441, 3.772 and 5.211 us at
+typical, slow_cold and fast_hot against 4.438, 3.766 and 5.208 us from the fallback, sigma_ref
+is 2.398 mV over 30 samples as before, and the line regulation is 4.092, 4.483 and 4.038 mV/V
+against 4.092, 4.483 and 4.042 mV/V (signoff sim, extracted reference).
 
 4.21 Comparator offset sweep in every mismatch sample
 -----------------------------------------------------

@@ -30,8 +30,8 @@ mirror units, the PTAT generator's pair and MB are drawn large for matching, so 
 branch keeps its 200 nA under mismatch at the fast and cold corners (section 7). The ramp is a
 cascoded PMOS mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input
 pair with a built-in offset, so the ramp always crosses ground after its release. The offset is
-27 to 36 mV over the three corners in the model bench's block runs of the clean-clone run named
-in section 4 (schematic comparator, extracted reference). A transmission-gate mux steps from
+28.5 to 33.6 mV over the three corners (comparator_offset in section 4, schematic comparator,
+extracted reference). A transmission-gate mux steps from
 ground to the input and to the reference at each crossing, clocked by the comparator through a
 small step register of kit standard cells.
 
@@ -318,17 +318,13 @@ periodic noise analysis.
 9. Figures not met
 ==================
 
-Two rows of section 4 are not met. Both stand in ``signoff/pending`` with their best figure.
-
-The ramp's span varies under mismatch with a sigma of 4.77% of its mean at the typical corner,
-against the project's 4.5%, because the core current of the reference sets most of it. Three
-attempts to lower the core's spread are recorded in SOPRA design failures, section 4.3. Every
-mismatch sample at slow_cold and fast_hot spans 343 to 419 counts, inside the specification's
-256 to 560 (span_mismatch), and the controller flags a dead reference only below 64 counts.
+One row of section 4 is not met. It stands in ``signoff/pending`` with its best figure.
 
 The sleep current, the analog supply and the macro's own ``vddd`` with ``en_in`` low, is bound
-at 50 nA at fast_hot by the project, and reads 178.4 nA. The analog supply's part was halved by a longer divider
-switch and a stacked pull-down in the kick, but the macro's 21 kit cells on ``vddd`` leak about
-160 nA. Three attempts at a switched logic rail that removes ``vddd`` from them while off are
-recorded in SOPRA design failures, section 4.17; each met the row in simulation but stopped
-conversions or the wake-up with 'timestep too small', so none is kept.
+at 50 nA at fast_hot by the project, and reads 179.1 nA. The analog supply's part, 14.7 nA, was
+halved by a longer divider switch and a stacked pull-down in the kick, but the macro's 21 kit
+cells on ``vddd`` leak about 164 nA. Three attempts at a switched logic rail that removes
+``vddd`` from them while off are recorded in SOPRA design failures, section 4.17. Each met the
+row in simulation but stopped conversions or the wake-up with 'timestep too small', so none is
+kept. Those stops came with the former solver settings, before the charge tolerance of 1 fC
+that the step register's cells were later found to need (SOPRA design failures, section 4.28).

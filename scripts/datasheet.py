@@ -122,8 +122,11 @@ def limit_text(row):
     return "printed"
 
 
-# verdict of a row's item in signoff's report
+# verdict of a row's item in signoff's report; a stretch row has no item,
+# only a note with its verdict in words
 VERDICTS = {"pass": "met", "fail": "not met"}
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|not met|measured|not measured)\b")
+STRETCH_VERDICTS = {"met": "pass", "measured": "pass", "not met": "fail", "not measured": "fail"}
 
 
 def read_verdicts(path):
@@ -133,9 +136,15 @@ def read_verdicts(path):
     report = json.loads(path.read_text())
     try:
         items = report["checks"]["spec"]["items"]
+        notes = report["checks"]["spec"].get("notes", [])
     except (KeyError, TypeError):
         raise DatasheetError(f"{path}: no spec check in the report")
-    return {item["name"]: item["status"] for item in items}
+    verdicts = {item["name"]: item["status"] for item in items}
+    for note in notes:
+        match = STRETCH_NOTE.match(note)
+        if match:
+            verdicts[match.group(1)] = STRETCH_VERDICTS[match.group(2)]
+    return verdicts
 
 
 def status(row, verdicts):

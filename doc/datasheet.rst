@@ -115,7 +115,7 @@ The controller ``sopra_ctrl`` has the following pins.
      - 8 MHz clock
    * - ``rst_n``
      - in
-     - asynchronous reset, active low
+     - reset, active low: asserted at once, released through two flops on ``clk``
    * - ``start``
      - in
      - a rising edge requests one conversion
@@ -136,7 +136,8 @@ The controller ``sopra_ctrl`` has the following pins.
      - high from wake-up to the code
    * - ``overflow``
      - out
-     - no reference crossing, or a span under 128 half periods
+     - no reference crossing, a span under 128 half periods, a ground stamp under 4 half
+       periods, or a step state moving backwards
    * - ``count0``, ``count1``, ``count2`` [10:0]
      - out
      - crossing stamps in half clock periods, for test
@@ -245,7 +246,40 @@ already been passed when the mux reached it. The controller then copies the prev
 steps the register itself, so an input at ground reads 0 and one above the reference reads 255.
 A ramp without a reference crossing within 1,400 half periods, a span n2 - n0 under 128 half
 periods (64 counts, well below the span of any working part), or a step state that moves
-backwards ends with code 255 and ``overflow``.
+backwards ends with code 255 and ``overflow``. So does a ground stamp n0 under 4 half periods
+(two clock periods): the comparator was then already high when the ramp was released, since a
+working comparator needs over 100 ns and the ramp several microseconds to reach its offset.
+
+A conversion is requested by a rising edge of ``start``, which passes through two flops and
+is taken as the first high sample after a low one. A start that is high for one clock period
+is therefore always seen, whatever its phase, and a start that is high through the release of
+reset counts as an edge. The conversion then runs to its end however short the start was,
+including a start shorter than the wake. The following table gives what an edge does in each
+state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State at the edge
+     - Effect
+   * - OFF or DONE, off time over
+     - a conversion begins at the next clock edge
+   * - OFF or DONE, within the off time
+     - held; the conversion begins when the off time ends
+   * - WAKE, RAMP or DIVIDE
+     - held for one more conversion, which begins when the off time after this one ends
+   * - any, while an edge is already held
+     - merged into the held conversion
+
+Behind a held edge the first conversion's code stays valid only through the off time, 33
+clocks (4.1 us) with ``busy`` low, and ``valid`` falls when the held conversion begins. A
+system that gives a new start before ``valid`` rises must read the code within those clocks.
+
+``rst_n`` clears the controller at once, without the clock, and its release passes through
+two flops. The controller acts from the third rising clock edge after ``rst_n`` rises, or from
+the fourth when ``rst_n`` rises within the flops' recovery window before an edge. A start edge
+in these clocks is not lost, since the first two flops of ``start`` are cleared by ``rst_n``
+alone. After reset the off time of 32 clocks runs before the first conversion begins.
 
 While ``en_in`` is low the analog supply draws only leakage, and the macro's logic on ``vddd``
 stays powered. The sleep current of the two together is the sleep_current row of section 4,

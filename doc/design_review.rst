@@ -445,3 +445,70 @@ in AC, mismatch, the crossings other than ff, 1.32 V, -40 C, and the layout. One
 fast_hot in the reading, with the controller's listen line held high, stepped the mux from
 ground to the reference with two comparator edges 4 ns apart; the real conversion bench, with
 the controller, covers that sequence.
+
+8. Review of the controller's start and reset rules
+===================================================
+
+The controller left a start edge during a conversion and the release of its reset undefined,
+and it turned a comparator that was high at release into a code. The proposed change gave
+``rst_n`` a two-flop synchroniser, made every start edge set a held request in every state,
+and ended a conversion whose ground stamp n0 lay under 4 half periods with overflow. The change
+was read before it was built, against the specification and the changed controller with a
+description of the change alone, by clock-by-clock traces of the register transfers and by
+Icarus runs of the controller on the model. The table lists what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A comparator that is high when the ramp is released steps the mux on the release edge,
+       which the controller stamps as n0 = 3 half periods. The model did not show the case:
+       its comparator decided only once the ramp ran, so it could not be high at release.
+     - Risk
+     - The model's comparator decides from ``en_ramp`` on and sees the held ramp at 0 V, so a
+       threshold below ground keeps it high through the release. The limit stays at n0 under
+       4 half periods, two clock periods; a working comparator's ground crossing gives n0 of
+       50 half periods or more.
+     - the controller bench's cases "comparator high at release" and "ground step 20 ns after
+       release" (overflow) and "ground step 100 ns after release" (a code)
+   * - 38
+     - With ``start``'s three flops cleared by the synchronised reset, a start that rises and
+       falls within the two clocks of reset recovery is never sampled, and no conversion
+       follows.
+     - Misses a stated requirement
+     - The first two flops of ``start`` are cleared by ``rst_n`` alone, the third and all
+       others by the synchronised reset, so the edge is taken on the first clock after
+       recovery.
+     - the cases "start 0, 1 and 2 clocks after the release of reset" and "start high through
+       the release of reset"
+   * - 39
+     - With an edge held during a conversion, the next conversion begins when the off time
+       ends, so the first code is valid for 33 clocks only and ``busy`` is low meanwhile.
+     - Wording
+     - Stated in the datasheet's conversion timing section.
+     - the cases "1 start edge in WAKE", "in RAMP", "in DIVIDE" and "in DONE", which judge both
+       codes
+   * - 40
+     - The description gave no time from the release of ``rst_n`` to the first action.
+     - Wording
+     - The datasheet gives the third rising edge after ``rst_n`` rises, or the fourth when it
+       rises within the flops' recovery window.
+     - the reset test, which releases ``rst_n`` at six phases of the clock
+   * - 41
+     - The state machine's default branch set only the state, and an unreachable state code
+       would have left ``en`` and the ramp as they were for one clock.
+     - Risk
+     - The default branch drives the idle outputs and clears the off time.
+     - None needed
+
+Checked without a fault: an edge in WAKE, RAMP, DIVIDE and within the off time, each giving
+exactly one more conversion; two and three edges in one conversion merging into one; a start
+of one clock period at any phase; start held high, which gives one conversion; and the
+divider, the stamps and the still-high copy, which the change does not touch. The cases that
+the table names run in the controller's self-checking bench in Icarus and Verilator.

@@ -19,9 +19,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load         0.01 [all_outputs]
 
-# Start, comp, step0 and step1 are asynchronous and synchronised inside, and
-# rst_n is an asynchronous reset. Each still gets a delay here, so that no
-# port is left unconstrained and the reset's release is timed.
+# Start, comp, step0 and step1 are asynchronous and synchronised inside.
+# rst_n clears at once and is released through two flops on clk, whose
+# reset_n drives every other flop's clear: its recovery and removal are
+# timed as clocked paths. Each port still gets a delay here, so that no
+# port is left unconstrained and the release at rst_n is timed too.
 set data_inputs [all_inputs -no_clocks]
 
 set_input_delay  -max $port_delay -clock clk $data_inputs

@@ -20,7 +20,9 @@ source $::env(SOPRA_SDC_FILE)
 # routed parasitics
 read_spef $results/6_final.spef
 
-# checks, into the log
+# checks, into the log; recovery and removal of the reset's release
+# count in the slack
+set sta_recovery_removal_checks_enabled 1
 check_setup -verbose
 report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4

@@ -32,6 +32,7 @@ module sopra_ctrl (
     localparam int unsigned QUOTIENT_BITS   = 9;
     localparam logic [10:0] OVERFLOW_HALVES = 11'd1400;
     localparam logic [10:0] SPAN_HALVES     = 11'd128;
+    localparam logic [10:0] EARLY_HALVES    = 11'd4;
 
     typedef enum logic [2:0] {
         OFF,
@@ -63,14 +64,27 @@ module sopra_ctrl (
     logic [8:0]  quotient;
     logic [3:0]  bit_count;
 
+    // Reset: asserted at once, released on the clock through two flops
+    logic reset_1, reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_1 <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_1 <= 1'b1;
+            reset_n <= reset_1;
+        end
+    end
+
     // Synchroniser of comp, step0 and step1, two flops on each clock edge
     logic [2:0] inputs;
     logic [2:0] rise_1, rise_2;
     logic [2:0] fall_1, fall_2;
     assign inputs = {step1, step0, comp};
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             rise_1 <= '0;
             rise_2 <= '0;
         end else begin
@@ -79,8 +93,8 @@ module sopra_ctrl (
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             fall_1 <= '0;
             fall_2 <= '0;
         end else begin
@@ -116,19 +130,29 @@ module sopra_ctrl (
         end
     end
 
-    // Start is edge-triggered: a rising edge while idle requests one conversion
-    logic start_1, start_2, start_3, request;
+    // Start is edge-triggered, and every edge is served. An edge while busy
+    // or within the off time is held, and the edges before that conversion
+    // begins merge into it. Start high at the release of reset is an edge.
+    logic start_1, start_2, start_3, start_edge, request;
+    assign start_edge = start_2 && !start_3;
 
+    // start_1 and start_2 run from the release of rst_n, so that a start
+    // within the two clocks of reset recovery is not lost
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_1 <= 1'b0;
             start_2 <= 1'b0;
-            start_3 <= 1'b0;
         end else begin
             start_1 <= start;
             start_2 <= start_1;
-            start_3 <= start_2;
         end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            start_3 <= 1'b0;
+        else
+            start_3 <= start_2;
     end
 
     // Divider operands
@@ -138,8 +162,8 @@ module sopra_ctrl (
     assign denominator = count2 - count0;
     assign shifted     = {remainder, 1'b0};
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state         <= OFF;
             wake_count    <= '0;
             off_count     <= '0;
@@ -164,17 +188,18 @@ module sopra_ctrl (
             count1        <= '0;
             count2        <= '0;
         end else begin
+            if (start_edge)
+                request <= 1'b1;
+
             case (state)
 
                 // Idle, en low; the off time also runs after reset
                 OFF, DONE: begin
                     if (off_count != OFF_CLOCKS[5:0])
                         off_count <= off_count + 6'd1;
-                    if (start_2 && !start_3)
-                        request <= 1'b1;
                     if (request && off_count == OFF_CLOCKS[5:0]) begin
                         state      <= WAKE;
-                        request    <= 1'b0;
+                        request    <= start_edge;
                         wake_count <= '0;
                         en         <= 1'b1;
                         valid      <= 1'b0;
@@ -286,8 +311,10 @@ module sopra_ctrl (
                         end
                     end else begin
                         // A span under 64 counts, far below any live die, means a dead
-                        // reference: flagged. Otherwise round half up, clip at full scale.
-                        if (denominator < SPAN_HALVES) begin
+                        // reference; a ground stamp under two clocks, a comparator that
+                        // was high at release. Both flagged. Otherwise round half up,
+                        // clip at full scale.
+                        if (denominator < SPAN_HALVES || count0 < EARLY_HALVES) begin
                             code     <= 8'd255;
                             overflow <= 1'b1;
                         end else if (numerator >= denominator || quotient >= 9'd511) begin
@@ -302,7 +329,16 @@ module sopra_ctrl (
                     end
                 end
 
-                default: state <= OFF;
+                // Unreachable: idle outputs
+                default: begin
+                    state      <= OFF;
+                    off_count  <= '0;
+                    en         <= 1'b0;
+                    en_ramp    <= 1'b0;
+                    ramp_reset <= 1'b1;
+                    listen     <= 1'b0;
+                    busy       <= 1'b0;
+                end
             endcase
         end
     end

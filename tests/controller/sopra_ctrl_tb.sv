@@ -22,6 +22,9 @@ module sopra_ctrl_tb;
     localparam real OVERFLOW_HALVES = 1400.0;
     localparam real SPAN_HALVES     = 128.0;
 
+    // Ground step after release below which count0 is under 4 half periods
+    localparam real EARLY_NS        = 62.5;
+
     // Still-high copy: 16 clocks of hold, synchroniser and one clock of
     // listen low, known to a few clocks only
     localparam real FORCE_NS        = 20.0 * CLOCK_NS;
@@ -200,7 +203,7 @@ module sopra_ctrl_tb;
     task automatic expect_conversion(input real input_fraction);
         real level [3];
         real edge_ns [3];
-        real arrive, threshold, reach, end_margin;
+        real arrive, threshold, reach, end_margin, early_ns;
         bit  never;
 
         level[0]          = 0.0;
@@ -239,6 +242,11 @@ module sopra_ctrl_tb;
             end
         end
 
+        // A comparator high while the ramp is held at 0 V steps the mux at the
+        // release; a ground step within half a clock of release gives count0
+        // under four half periods. Both end in overflow.
+        early_ns = (offset_v(0.0) <= 0.0) ? 0.0 : edge_ns[0] + p[STEP_DELAY];
+
         // The step state reaches its end at arrive; the controller first sees
         // it at the clock k = ceil(arrive / T + 1/2), with 2k half periods
         // counted, and ends in overflow once 1,400 are counted.
@@ -255,6 +263,10 @@ module sopra_ctrl_tb;
             if (expected_span < SPAN_HALVES - 1.0)
                 expected_overflow = 1'b1;
             else if (expected_span < SPAN_HALVES + 1.0)
+                expected_either = 1'b1;
+            if (early_ns < EARLY_NS - 1.0)
+                expected_overflow = 1'b1;
+            else if (early_ns < EARLY_NS + 1.0)
                 expected_either = 1'b1;
         end
         if (expected_overflow) begin
@@ -558,7 +570,7 @@ module sopra_ctrl_tb;
         end else begin
             judge();
 
-            // No second conversion while start stays high
+            // No second conversion while start stays high: start is an edge
             code_held = code;
             again     = 1'b0;
             repeat (HELD_CLOCKS) begin
@@ -615,6 +627,133 @@ module sopra_ctrl_tb;
     endtask
 
     // -----------------------------------------------------------------------
+    // Start rules: an edge while busy or in the off time is held for one
+    // more conversion, and edges before it begins merge into it
+    // -----------------------------------------------------------------------
+    int conversions;
+
+    function automatic string plural(input int count, input string word);
+        if (count == 1)
+            return word;
+        return {word, "s"};
+    endfunction
+
+    always @(posedge busy) conversions++;
+
+    // No conversion begins within the given clocks
+    task automatic expect_quiet(input int clocks);
+        int conversions_before;
+        conversions_before = conversions;
+        repeat (clocks) @(negedge clk);
+        if (conversions != conversions_before)
+            fail($sformatf("%0d conversions where none was asked for", conversions - conversions_before));
+    endtask
+
+    // One conversion to its end, then judged
+    task automatic finish_and_judge(input string which);
+        bit finished;
+        wait_done(finished);
+        if (!finished) begin
+            fail($sformatf("%s: no result within the clock limit", which));
+            recover();
+        end else begin
+            judge();
+        end
+    endtask
+
+    // Edges given in a state of the first conversion: clocks_in clocks
+    // into the state, edges of one clock, gap clocks apart
+    task automatic check_start_during(input int state, input int clocks_in, input int edges);
+        bit reached;
+        int clocks, conversions_before;
+
+        begin_case($sformatf("%0d start %s in %s", edges, plural(edges, "edge"),
+                             state_name(state)));
+        load_corner(TYPICAL);
+        prepare(0.4);
+        conversions_before = conversions;
+        pulse_start();
+        clocks = 0;
+        while (!busy && clocks < START_CLOCKS) begin
+            @(negedge clk);
+            clocks++;
+        end
+        clocks  = 0;
+        reached = state_seen() == state;
+        while (!reached && clocks < CONVERSION_CLOCKS) begin
+            @(negedge clk);
+            clocks++;
+            reached = state_seen() == state;
+        end
+        repeat (clocks_in) @(negedge clk);
+        if (!reached || state_seen() != state) begin
+            fail("state not reached");
+            recover();
+        end else begin
+            for (int i = 0; i < edges; i++) begin
+                pulse_start();
+                repeat (2) @(negedge clk);
+            end
+            if (state != STATE_DONE)
+                finish_and_judge("first conversion");
+            finish_and_judge("held conversion");
+            if (conversions - conversions_before != 2)
+                fail($sformatf("%0d conversions, 2 expected", conversions - conversions_before));
+            expect_quiet(HELD_CLOCKS);
+        end
+        end_case();
+    endtask
+
+    // A start of one clock period rising at a phase after the clock's
+    // rising edge, or a start of several clocks, gives one conversion
+    task automatic check_start_pulse(input real phase_ns, input int clocks_high);
+        int conversions_before;
+
+        begin_case($sformatf("start of %0d %s at %.0f ns after the edge", clocks_high,
+                             plural(clocks_high, "clock"), phase_ns));
+        load_corner(TYPICAL);
+        prepare(0.7);
+        conversions_before = conversions;
+        @(posedge clk);
+        #(phase_ns) start = 1'b1;
+        #(clocks_high * CLOCK_NS) start = 1'b0;
+        finish_and_judge("conversion");
+        if (conversions - conversions_before != 1)
+            fail($sformatf("%0d conversions, 1 expected", conversions - conversions_before));
+        expect_quiet(HELD_CLOCKS);
+        end_case();
+    endtask
+
+    // A start given clocks_after clocks after rst_n rises, within or after
+    // its two clocks of recovery; -1 holds start high through the release
+    task automatic check_start_after_reset(input int clocks_after);
+        int conversions_before;
+
+        if (clocks_after < 0)
+            begin_case("start high through the release of reset");
+        else
+            begin_case($sformatf("start %0d %s after the release of reset", clocks_after,
+                                 plural(clocks_after, "clock")));
+        load_corner(TYPICAL);
+        prepare(0.2);
+        @(negedge clk) rst_n = 1'b0;
+        if (clocks_after < 0) start = 1'b1;
+        repeat (3) @(negedge clk);
+        rst_n  = 1'b1;
+        conversions_before = conversions;
+        if (clocks_after >= 0) begin
+            repeat (clocks_after) @(negedge clk);
+            start = 1'b1;
+        end
+        @(negedge clk) start = 1'b0;
+        finish_and_judge("conversion");
+        if (conversions - conversions_before != 1)
+            fail($sformatf("%0d conversions, 1 expected", conversions - conversions_before));
+        expect_quiet(HELD_CLOCKS);
+        end_case();
+    endtask
+
+    // -----------------------------------------------------------------------
     // Cases
     // -----------------------------------------------------------------------
     // Listed misses: none at present. Twelve cases failed under Verilator
@@ -632,6 +771,7 @@ module sopra_ctrl_tb;
         failures     = 0;
         cases        = 0;
         either_cases = 0;
+        conversions  = 0;
         worst_error  = 0.0;
         worst_bound  = 1.0;
         random_state = 32'h2545_f491;
@@ -711,9 +851,37 @@ module sopra_ctrl_tb;
             end
         end
 
+        // Comparator high at release, and a ground step within half a clock
+        // of release: count0 under 4 half periods, overflow. At 100 ns the
+        // stamp is 4 half periods and the code stands.
+        load_corner(TYPICAL);
+        p[OFFSET_GROUND] = -5.0;
+        check_conversion("comparator high at release, offset at ground -5 mV", 0.5);
+        load_corner(TYPICAL);
+        p[OFFSET_GROUND] = 0.01;
+        p[DELAY_GROUND]  = 20.0;
+        check_conversion("ground step 20 ns after release", 0.5);
+        load_corner(TYPICAL);
+        p[OFFSET_GROUND] = 0.01;
+        p[DELAY_GROUND]  = 100.0;
+        check_conversion("ground step 100 ns after release", 0.5);
+
         // Start
         check_start_held();
         check_start_at_valid();
+        check_start_during(STATE_WAKE,   20,  1);
+        check_start_during(STATE_RAMP,   100, 1);
+        check_start_during(STATE_DIVIDE, 2,   1);
+        check_start_during(STATE_DONE,   5,   1);
+        check_start_during(STATE_WAKE,   20,  3);
+        check_start_during(STATE_RAMP,   50,  2);
+        for (int i = 0; i < 5; i++)
+            check_start_pulse(1.0 + 30.5 * i, 1);
+        check_start_pulse(40.0, 10);
+        check_start_after_reset(0);
+        check_start_after_reset(1);
+        check_start_after_reset(2);
+        check_start_after_reset(-1);
 
         // Reset in each state
         check_reset_in(STATE_OFF,    0.6);

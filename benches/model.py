@@ -14,22 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ["comparator", "ramp_current", "ramp_capacitance", "step"]
 AGREEMENT_FRACTIONS = [0.1, 0.5, 0.9]
 SWEEP_POINTS = 4096
-SPAN_FRACTION = 0.9
-
-# ramp levels held and crossed in the block decks
-LEVEL_LOW_V = 0.05
-LEVEL_HIGH_V = 0.35
 
 # nanoseconds in a millisecond, and the clock period
 MS_NS = 1.0e6
 CLOCK_NS = 125.0
 
-# a ramp without a reference crossing stops at 1,400 half periods
-OVERFLOW_COUNTS = 700
-
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 STAMPS = re.compile(r"stamps n0 (\d+) n1 (\d+) n2 (\d+), code (\d+)")
 RESULT = re.compile(r"^result (\S+) (\d+) ([01]) (\d+) (\d+) (\d+)\s*$")
+CROSSINGS = re.compile(r"^crossings (\S+) (\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -74,66 +67,70 @@ def read_results(text, count):
     return results
 
 
-def read_transistor_code(text):
+def read_transistor_stamps(text):
+    """Stamps and code of one transistor conversion, as (n0, n1, n2, code);
+    None for a conversion that ended without a valid code."""
     matches = STAMPS.findall(text)
     if len(matches) != 1:
-        raise BenchError("transistor conversion printed no stamps")
+        raise BenchError("transistor conversion printed no stamps, or more than one line")
     converted = read_figures(text, ["converted"])["converted"]
     if converted != 1:
-        raise BenchError("transistor conversion gave no valid code")
-    return int(matches[0][3])
+        return None
+    return tuple(int(value) for value in matches[0])
+
+
+def read_crossings(text):
+    """The model's ground and reference crossings after release, in ns; the
+    reference crossing is None where the ramp never reaches it."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("crossings"):
+            match = CROSSINGS.match(line)
+            if not match:
+                raise BenchError(f"garbled crossings line: {line}")
+            try:
+                values = [float(match.group(1)), float(match.group(2))]
+            except ValueError:
+                raise BenchError(f"garbled crossings line: {line}") from None
+            found.append(values)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} crossings lines, one expected")
+    ground, reference = found[0]
+    if not all(math.isfinite(value) for value in (ground, reference)) or ground < 0:
+        raise BenchError(f"crossings {ground} and {reference} ns")
+    return ground, (reference if reference >= 0 else None)
 
 
 # ---------------------------------------------------------------------------
 # Model parameters
 # ---------------------------------------------------------------------------
-def travel_ms(current_na, conductance_ns, start, level):
-    """(t / C) of C dv/dt = I - G v from start to level, in ms/pF; None for never."""
-    drive = current_na - conductance_ns * level
-    if drive <= 0:
-        return None
-    y = conductance_ns * (level - start) / drive
-    return (level - start) / drive * (math.log1p(y) / y if y else 1.0)
-
-
-def ramp_parameters(current_low_na, current_high_na, capacitance_pf, low_ns):
+def ramp_parameters(current_low_na, current_high_na, level_low_v, level_high_v,
+                    capacitance_pf, early_ns, early_v):
     """Current, output conductance and start level of C dv/dt = I - G v, from
-    the current at two held levels and the time to the lower one."""
+    the current at two held levels and the ramp's level a time after release."""
     if not (current_low_na > 0 and current_high_na > 0 and capacitance_pf > 0):
         raise BenchError(f"ramp currents {current_low_na} and {current_high_na} nA, "
                          f"capacitance {capacitance_pf} pF")
-    if not low_ns > 0:
-        raise BenchError(f"ramp time {low_ns} ns to {LEVEL_LOW_V} V")
-    conductance_ns = (current_low_na - current_high_na) / (LEVEL_HIGH_V - LEVEL_LOW_V)
-    current_na = current_low_na + conductance_ns * LEVEL_LOW_V
+    if not 0 < level_low_v < level_high_v:
+        raise BenchError(f"held levels {level_low_v} and {level_high_v} V")
+    if not early_ns > 0:
+        raise BenchError(f"early ramp time {early_ns} ns")
+    conductance_ns = (current_low_na - current_high_na) / (level_high_v - level_low_v)
+    current_na = current_low_na + conductance_ns * level_low_v
 
-    # start level from the time to the lower level, by bisection
-    low, high = -LEVEL_LOW_V, LEVEL_LOW_V
-    for _ in range(100):
-        start = (low + high) / 2
-        if capacitance_pf * travel_ms(current_na, conductance_ns, start, LEVEL_LOW_V) * MS_NS > low_ns:
-            low = start
-        else:
-            high = start
-    if not -LEVEL_LOW_V < start < LEVEL_LOW_V:
-        raise BenchError(f"ramp start level {start} V outside +-{LEVEL_LOW_V} V")
+    # v(t) = I/G + (start - I/G) exp(-x), x = G t / C, solved for start
+    travel = early_ns / MS_NS / capacitance_pf
+    x = conductance_ns * travel
+    growth = math.expm1(x) / x if x else 1.0
+    start = early_v - (current_na - conductance_ns * early_v) * travel * growth
+    if not -level_low_v < start < level_low_v:
+        raise BenchError(f"ramp start level {start} V outside +-{level_low_v} V")
     return {
         "ramp_current_na": current_na,
         "ramp_conductance_ns": conductance_ns,
         "ramp_capacitance_pf": capacitance_pf,
         "ramp_start_mv": start * 1.0e3,
     }
-
-
-def ramp_spans(current_low_na, current_high_na, capacitance_pf, reference_v):
-    """Whether the ramp passes the reference within the controller's
-    1,400 half periods, from the held currents alone."""
-    conductance_ns = (current_low_na - current_high_na) / (LEVEL_HIGH_V - LEVEL_LOW_V)
-    current_na = current_low_na + conductance_ns * LEVEL_LOW_V
-    if current_na <= 0 or capacitance_pf <= 0:
-        return False
-    travel = travel_ms(current_na, conductance_ns, 0.0, reference_v)
-    return travel is not None and capacitance_pf * travel * MS_NS < OVERFLOW_COUNTS * CLOCK_NS
 
 
 PARAMETER_ORDER = [
@@ -154,11 +151,19 @@ def write_parameters(path, parameters, heading):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def code_difference(model_codes, transistor_codes):
-    """Largest code difference, model against transistors, in LSB."""
-    if not model_codes or len(model_codes) != len(transistor_codes):
-        raise BenchError("model and transistor codes do not pair up")
-    return max(abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes))
+def largest_difference(model_values, transistor_values):
+    """Largest difference, model against transistors, of paired values."""
+    if not model_values or len(model_values) != len(transistor_values):
+        raise BenchError("model and transistor values do not pair up")
+    return max(abs(model - transistor)
+               for model, transistor in zip(model_values, transistor_values))
+
+
+def reference_counts(ground_ns, reference_ns):
+    """Clock counts from the ground to the reference crossing."""
+    if reference_ns is None:
+        raise BenchError("the model's ramp never reaches the reference")
+    return (reference_ns - ground_ns) / CLOCK_NS
 
 
 def integral_nonlinearity(fractions, codes):
@@ -201,23 +206,23 @@ def start_ngspice(deck_path):
     return process, log, log_path
 
 
-def finish(runs, may_fail=()):
-    """Logs of the runs; a failed run is None if its place is in may_fail."""
+def finish(runs):
+    """Logs of the runs; every run must succeed."""
     texts = []
-    for place, (process, log, log_path) in enumerate(runs):
+    failed = []
+    for process, log, log_path in runs:
         status = process.wait()
         log.close()
         text = log_path.read_text(errors="replace")
         if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-            if place not in may_fail:
-                raise BenchError(f"ngspice failed in {log_path}")
-            print(f"ngspice failed in {log_path}")
-            text = None
+            failed.append(str(log_path))
         texts.append(text)
+    if failed:
+        raise BenchError("ngspice failed in " + ", ".join(failed))
     return texts
 
 
-def run_model(work, parameters_path, fractions, name):
+def run_model(work, parameters_path, fractions, name, crossings=False):
     fractions_path = work / f"{name}_fractions.txt"
     fractions_path.write_text("".join(f"{f:.8f}\n" for f in fractions))
     image = work / "model.vvp"
@@ -232,7 +237,10 @@ def run_model(work, parameters_path, fractions, name):
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"model run {name} failed: {run.stdout[-300:]}{run.stderr[-300:]}")
-    return read_results(run.stdout, len(fractions))
+    results = read_results(run.stdout, len(fractions))
+    if crossings:
+        return results, read_crossings(run.stdout)
+    return results
 
 
 def main():
@@ -241,40 +249,34 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
 
-    # block runs, side by side
+    # block runs, side by side; the comparator and step runs drive the
+    # comparator from a probe, so all four run whatever the ramp does
     runs = []
     for name in BLOCK_DECKS:
         deck = work / f"block_{name}.sp"
         deck.write_text(spice_deck(ROOT / "benches" / "model" / f"{name}.sp", header, netlist))
         runs.append(start_ngspice(deck))
+    comparator, current, capacitance, step = finish(runs)
 
-    # A ramp that cannot reach the reference leaves the comparator and step
-    # runs without crossings; the model's span is then the overflow.
-    comparator, current, capacitance, step = finish(runs, may_fail=[0, 3])
-    held = read_figures(current, ["current_low_na", "current_high_na", "reference_v"])
-    held.update(read_figures(capacitance, ["ramp_capacitance_pf"]))
-    if not ramp_spans(held["current_low_na"], held["current_high_na"],
-                      held["ramp_capacitance_pf"], held["reference_v"]):
-        print(f"the ramp does not reach the reference in {OVERFLOW_COUNTS} counts")
-        print(f"reference_counts = {OVERFLOW_COUNTS}")
-        return 0
-    if comparator is None or step is None:
-        raise BenchError("comparator or step run failed with a ramp that spans the reference")
-
-    figures = read_figures(comparator, ["vref_v", "vref_tau_us", "ramp_low_ns",
+    held = read_figures(current, ["current_low_na", "current_high_na",
+                                  "level_low_v", "level_high_v"])
+    held.update(read_figures(capacitance, ["ramp_capacitance_pf", "early_ns", "early_v"]))
+    figures = read_figures(comparator, ["vref_v", "vref_tau_us",
                                         "offset_ground_mv", "offset_reference_mv",
                                         "delay_ground_ns", "delay_reference_ns"])
     figures.update(read_figures(step, ["step_delay_ns", "fall_delay_ns"]))
     parameters = {name: figures[name] for name in PARAMETER_ORDER if name in figures}
     parameters.update(ramp_parameters(held["current_low_na"], held["current_high_na"],
-                                      held["ramp_capacitance_pf"], figures["ramp_low_ns"]))
+                                      held["level_low_v"], held["level_high_v"],
+                                      held["ramp_capacitance_pf"],
+                                      held["early_ns"], held["early_v"]))
     parameters_path = work / "model_parameters.txt"
     write_parameters(parameters_path, parameters,
                      f"written by benches/model.py from the block runs at {corner}")
     for name in PARAMETER_ORDER:
         print(f"parameter {name:<22} {parameters[name]:.6g}")
 
-    # transistor conversions at the typical corner only, where the row binds,
+    # transistor conversions at the typical corner only, where the rows bind,
     # started once the four block runs have ended
     conversions = []
     if corner == "typical":
@@ -287,22 +289,41 @@ def main():
                  ("$ROOT", str(ROOT))], step_register=False))
             conversions.append(start_ngspice(deck))
 
-    # model: agreement fractions, then the full ramp
-    agreement = run_model(work, parameters_path, AGREEMENT_FRACTIONS + [SPAN_FRACTION], "agreement")
-    span = agreement[-1]
-    counts = OVERFLOW_COUNTS if span[2] else (span[5] - span[3]) / 2
-    print(f"reference_counts = {counts}")
+    # model: the span from its own ramp equation, however long, then the
+    # agreement fractions and a sweep through the controller
+    agreement, (ground_ns, reference_ns) = run_model(work, parameters_path, AGREEMENT_FRACTIONS,
+                                                     "agreement", crossings=True)
+    print(f"model crossings {ground_ns:.1f} ns and "
+          f"{'never' if reference_ns is None else f'{reference_ns:.1f} ns'} after release")
+    print(f"reference_counts = {reference_counts(ground_ns, reference_ns):.2f}")
 
     sweep = [(k + 0.5) / SWEEP_POINTS for k in range(SWEEP_POINTS)]
     results = run_model(work, parameters_path, sweep, "sweep")
-    print(f"inl_lsb = {integral_nonlinearity(sweep, [r[1] for r in results]):.4f}")
+    try:
+        print(f"inl_lsb = {integral_nonlinearity(sweep, [r[1] for r in results]):.4f}")
+    except BenchError as error:
+        print(f"no integral nonlinearity: {error}")
 
     if conversions:
-        transistor_codes = [read_transistor_code(text) for text in finish(conversions)]
-        model_codes = [r[1] for r in agreement[:len(AGREEMENT_FRACTIONS)]]
-        for fraction, model, transistor in zip(AGREEMENT_FRACTIONS, model_codes, transistor_codes):
-            print(f"fraction {fraction}: model code {model}, transistor code {transistor}")
-        print(f"code_difference_lsb = {code_difference(model_codes, transistor_codes)}")
+        transistor = [read_transistor_stamps(text) for text in finish(conversions)]
+        if None in transistor:
+            # the comparisons' figures stay unprinted, and their rows fail
+            missing = [f for f, t in zip(AGREEMENT_FRACTIONS, transistor) if t is None]
+            print(f"no valid transistor code at {', '.join(map(str, missing))}")
+            return 0
+        model = [(r[3], r[4], r[5], r[1]) for r in agreement]
+        for fraction, (m0, m1, m2, mcode), (t0, t1, t2, tcode) in zip(
+                AGREEMENT_FRACTIONS, model, transistor):
+            print(f"fraction {fraction}: model stamps {m0} {m1} {m2}, code {mcode}; "
+                  f"transistor stamps {t0} {t1} {t2}, code {tcode}")
+        print("n0_difference_halves = "
+              f"{largest_difference([m[0] for m in model], [t[0] for t in transistor])}")
+        print("n1_difference_halves = "
+              f"{largest_difference([m[1] - m[0] for m in model], [t[1] - t[0] for t in transistor])}")
+        print("n2_difference_halves = "
+              f"{largest_difference([m[2] - m[0] for m in model], [t[2] - t[0] for t in transistor])}")
+        print("code_difference_lsb = "
+              f"{largest_difference([m[3] for m in model], [t[3] for t in transistor])}")
     return 0
 
 

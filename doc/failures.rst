@@ -8,8 +8,9 @@ SOPRA design failures
 
 Each failure below was met in simulation of the schematic while the first circuit was built,
 while its corners and mismatch were closed, while the model, the controller's benches and
-its flow were built (section 3), or while the circuit was repaired after the review of the
-signed-off design (section 4).
+its flow were built (section 3), while the circuit was repaired after the review of the
+signed-off design (section 4), or while the model, the controller and the record were repaired
+(section 5).
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -672,3 +673,61 @@ design (n0 68 and n2 - n0 749 half periods), where the typical corner gave 70 an
 printed error at half the reference read 3.93 LSB at typical, where a converter set to its own
 design point reads about 0. The fixed stamps are now this design's at the typical corner, n0 69
 and n2 - n0 767, which every fraction of ``make sweep`` at commit bd261cf gave.
+
+5. Repairs of the model, the controller and the record
+======================================================
+
+5.1 Model span typed for a dead ramp
+------------------------------------
+The comparator and step decks of the model bench took their crossings from the ramp itself, so
+a ramp that could not reach the reference left them without a figure. The bench then printed a
+span of 700 counts without running the model. Both decks now hold the ramp in reset and drive
+the comparator's input through a probe source in series with the held ramp, rising at 8 mV/us,
+the ramp's slope at typical. The step deck clears its step register from a separate buffered
+line released at 25 us. All four block runs now complete whatever the ramp does, the model
+always runs, and the span is the model's own ground-to-reference time. With the planted ramp
+fault at typical the held currents read 0.14 nA, the model's reference crossing comes 14.2 ms
+after release, and model_span reads 105,279 counts. The ramp's own slope is 8.3 and 7.6 mV/us
+at slow_cold and fast_hot, within 5% of the probe's.
+
+5.2 Start level from the level shortly after release
+----------------------------------------------------
+The first form of the new start level read the ramp 1 us after its release in the capacitance
+deck and solved the ramp equation back to the release. It gave +0.77 mV where the time to
+50 mV had given -0.31 mV, and the model's n0 came 2 half periods before the transistors' (67
+against 69 at typical). Read 4 us after release, about where the ramp crosses the comparator's
+offset, it gave +1.02 mV and still 2 half periods. The capacitance deck released its ramp 3 us
+after enable, where a conversion releases it after 24 us, and the ramp's bias had not settled.
+The deck now follows the conversion's sequence, enable at 1 us and release at 25 us. The start
+level then reads -0.25 mV, and the model's stamps at 10, 50 and 90% of the reference are 69,
+146 to 758 and 835 half periods against the transistors' 69, 146 to 759 and 836 (signoff sim of
+the model bench at typical, schematic cells and extracted reference).
+
+5.3 Step delay at slow_cold
+---------------------------
+The model bench gave a step delay of 1.76 ns at slow_cold against 0.19 ns at the other corners
+in the run that wrote the model's test parameter files. The step deck with a 0.5 ns step limit
+(scratch runs of the schematic cells and the extracted reference) gives the same figures as
+with the bench's 10 ns limit: 1.14 and 1.14 ns at typical, 1.76 and 1.76 ns at slow_cold, 0.88
+and 0.87 ns at fast_hot, in 234 s of CPU against 21 s. The delay is therefore no time-step
+artefact: it is the path from the buffered comparator output through the step register's
+clock gate, flops, decode and delay cells to the mux, which at ss, 1.08 V and -40 C is about
+1.5 times as slow as at typical. The 0.19 ns stood in the model's test parameter files, copied
+on 2026-12-25 from a run of an earlier deck, and no deck of this design gives it. The bench
+keeps the 10 ns limit, and the test parameter files are copied again from this design's runs.
+
+5.4 Model test set without an offset
+------------------------------------
+The model's tests used a comparator with no offset and no delay, which crosses ground at the
+release. With the controller's early-stamp rule that conversion ends in overflow, as it
+should. The test set now has 30 mV of offset and 130 ns of delay at both levels, which cancel
+in the code as a working comparator's do.
+
+5.5 Planted layout fault that crashed the build
+-----------------------------------------------
+The planted LVS fault was a list of vias to leave out and a branch for it in the layout
+script. Its first replacement, the strip loop of every MOS one strip short, stopped the script
+with a KeyError on ibias_ramp, whose every pin it had removed, and a crash is no catch. The
+fault is now the trunk loop starting one level late, which builds, leaves out the Via2 of each
+trunk's lowest track, and fails LVS with 83 nets in the layout against 56 in the schematic.
+

@@ -280,6 +280,16 @@ module sopra_adc_model (
         return MS_NS * ramp_capacitance_pf * (level - start) / drive * log_ratio(y);
     endfunction
 
+    // Comparator edge after release for a level on the mux: the ramp passes
+    // the level and its offset, then the delay; negative for never
+    function automatic real crossing_ns(input real level);
+        real reach;
+        reach = ramp_time_to(level + offset_at(level));
+        if (reach < 0.0)
+            return -1.0;
+        return reach + delay_at(level);
+    endfunction
+
     // -----------------------------------------------------------------------
     // Mux and step register
     // -----------------------------------------------------------------------
@@ -342,14 +352,16 @@ module sopra_adc_model (
         generation = generation + 1;
         mux_level  = level_of(position, mux_level);
         threshold  = mux_level + offset_at(mux_level);
-        if (!on || !running) begin
+        // The comparator is on from en_ramp and sees the held ramp at 0 V: a
+        // threshold below ground keeps it high through the release.
+        if (!on) begin
             set_decision(1'b0);
         end else if (ramp_at(now) >= threshold) begin
             set_decision(1'b1);
         end else begin
             set_decision(1'b0);
             crossing_time = ramp_time_to(threshold);
-            if (crossing_time >= 0.0)
+            if (running && crossing_time >= 0.0)
                 crossing <= #(release_time + crossing_time - now) generation;
         end
     endtask

@@ -10,8 +10,9 @@ module sopra_model_tb;
 
     `include "sopra_harness.svh"
 
-    // One conversion for each line of +fractions=FILE:
-    // "result fraction code overflow n0 n1 n2"
+    // The model's own ground and reference crossings after release:
+    // "crossings ground_ns reference_ns", -1 for never. Then one conversion
+    // for each line of +fractions=FILE: "result fraction code overflow n0 n1 n2"
     initial begin
         string file_name;
         int    file, status;
@@ -27,6 +28,7 @@ module sopra_model_tb;
             $fatal(1, "sopra_model_tb: cannot open %s", file_name);
 
         #(3.0 * CLOCK_NS) rst_n = 1'b1;
+        $display("crossings %.3f %.3f", macro.crossing_ns(0.0), macro.crossing_ns(macro.vref_v));
         while (!$feof(file)) begin
             status = $fscanf(file, "%f\n", value);
             if (status != 1) begin

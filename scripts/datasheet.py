@@ -50,7 +50,7 @@ SECTIONS = [
     ("The supply currents are given in the following rows.",
      ["active_current", "off_current", "sleep_current", "conversion_energy"]),
     ("The model is compared with the transistors in the following rows.",
-     ["model_agreement", "model_span", "model_inl"]),
+     ["model_agreement", "stamp_n0", "stamp_n1", "stamp_n2", "model_span", "model_inl"]),
     ("The controller and the drawn layout are checked by the following rows.",
      ["controller_bench", "controller_reset", "flow_slack", "flow_violations", "latchup_ties",
       "wide_metal_spacing"]),

@@ -13,13 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model as bench  # noqa: E402
 
-# ideal ramp: 30 nA into 5 pF, 6 mV/us, the reference in 1,000 half periods
+# ideal ramp: 30 nA into 5 pF, 6 mV/us, the reference in 1,000 half periods;
+# an even offset and delay, which cancel, keep the ground crossing 5.13 us
+# after release, as a working comparator's
 IDEAL = {
     "vref_v": 0.375, "vref_tau_us": 0.3,
     "ramp_current_na": 30.0, "ramp_conductance_ns": 0.0,
     "ramp_capacitance_pf": 5.0, "ramp_start_mv": 0.0,
-    "offset_ground_mv": 0.0, "offset_reference_mv": 0.0,
-    "delay_ground_ns": 0.0, "delay_reference_ns": 0.0,
+    "offset_ground_mv": 30.0, "offset_reference_mv": 30.0,
+    "delay_ground_ns": 130.0, "delay_reference_ns": 130.0,
     "fall_delay_ns": 0.0, "step_delay_ns": 0.0,
 }
 IDEAL_SPAN_HALVES = 1000
@@ -80,13 +82,31 @@ class TestModel(unittest.TestCase):
             self.assertLessEqual(abs(one[1] - two[1]), 1, f"at {one[0]}")
             self.assertAlmostEqual((two[5] - two[3]) / (one[5] - one[3]), 0.5, delta=0.01)
 
+    def test_comparator_high_at_release_overflows(self):
+        # a threshold below the held ramp: the mux steps at release, n0 is
+        # under 4 half periods, and the conversion ends in overflow
+        low = dict(IDEAL, offset_ground_mv=-5.0)
+        result = ModelRun.results(low, [0.5], "high_at_release")[0]
+        self.assertLess(result[3], 4)
+        self.assertEqual(result[2], 1)
+        self.assertEqual(result[1], 255)
+
+    def test_crossings_line(self):
+        # 6 mV/us: 30 mV in 5 us and 405 mV in 67.5 us, each with 130 ns of delay
+        run = ModelRun.run("".join(f"{key} {value}\n" for key, value in IDEAL.items()),
+                           [0.5], "crossings")
+        ground, reference = bench.read_crossings(run.stdout)
+        self.assertAlmostEqual(ground, 5130.0, places=3)
+        self.assertAlmostEqual(reference, 67630.0, places=3)
+
     def test_offset_sign_moves_raw_counts(self):
         # 20 mV at 6 mV/us is 3.33 us, 53.3 half periods
         shift = 20e-3 / 6e-3 * 1e3 / 62.5
         fractions = [0.5]
         plain = ModelRun.results(IDEAL, fractions, "offset_zero")[0]
         for sign, name in [(+1, "offset_positive"), (-1, "offset_negative")]:
-            shifted = dict(IDEAL, offset_ground_mv=sign * 20.0, offset_reference_mv=sign * 20.0)
+            shifted = dict(IDEAL, offset_ground_mv=IDEAL["offset_ground_mv"] + sign * 20.0,
+                           offset_reference_mv=IDEAL["offset_reference_mv"] + sign * 20.0)
             result = ModelRun.results(shifted, fractions, name)[0]
             self.assertAlmostEqual(result[4] - plain[4], sign * shift, delta=2, msg=name)
 
@@ -127,34 +147,69 @@ class TestModel(unittest.TestCase):
 class TestBenchArithmetic(unittest.TestCase):
 
     def test_ramp_parameters_known_answer(self):
+        # C dv/dt = I - G v from 1 mV: the level after 1 us, and the held currents
         current, conductance, capacitance, start = 33.0, 0.5, 5.0, 1.0e-3
-        low = current - conductance * bench.LEVEL_LOW_V
-        high = current - conductance * bench.LEVEL_HIGH_V
-        time_ns = (capacitance / conductance * 1e6
-                   * math.log((current - conductance * start) / low))
-        found = bench.ramp_parameters(low, high, capacitance, time_ns)
+        level_low, level_high, early_ns = 0.05, 0.35, 1000.0
+        low = current - conductance * level_low
+        high = current - conductance * level_high
+        settle = current / conductance
+        early_v = settle + (start - settle) * math.exp(-conductance * early_ns / 1e6 / capacitance)
+        found = bench.ramp_parameters(low, high, level_low, level_high, capacitance,
+                                      early_ns, early_v)
         self.assertAlmostEqual(found["ramp_current_na"], current, places=9)
         self.assertAlmostEqual(found["ramp_conductance_ns"], conductance, places=9)
         self.assertAlmostEqual(found["ramp_start_mv"], 1.0, places=6)
 
+    def test_ramp_parameters_without_bow(self):
+        # equal currents: a straight ramp, 30 nA into 5 pF is 6 mV/us
+        found = bench.ramp_parameters(30.0, 30.0, 0.05, 0.35, 5.0, 1000.0, 6.5e-3)
+        self.assertEqual(found["ramp_conductance_ns"], 0.0)
+        self.assertAlmostEqual(found["ramp_start_mv"], 0.5, places=9)
+
     def test_ramp_parameters_refuse_bad_input(self):
-        for args in [(-1.0, 30.0, 5.0, 8000.0), (33.0, 32.9, 0.0, 8000.0),
-                     (33.0, 32.9, 5.0, -1.0), (33.0, 32.9, 5.0, 1e9)]:
+        for args in [(-1.0, 30.0, 0.05, 0.35, 5.0, 1000.0, 6e-3),
+                     (33.0, 32.9, 0.05, 0.35, 0.0, 1000.0, 6e-3),
+                     (33.0, 32.9, 0.05, 0.35, 5.0, -1.0, 6e-3),
+                     (33.0, 32.9, 0.35, 0.05, 5.0, 1000.0, 6e-3),
+                     (33.0, 32.9, 0.05, 0.35, 5.0, 1000.0, 0.2)]:
             with self.assertRaises(bench.BenchError, msg=str(args)):
                 bench.ramp_parameters(*args)
 
-    def test_ramp_spans(self):
-        # 33 nA into 5 pF passes 0.4 V in 60.6 us, inside 87.5 us; 20 nA needs 100 us
-        self.assertTrue(bench.ramp_spans(33.0, 33.0, 5.0, 0.4))
-        self.assertFalse(bench.ramp_spans(20.0, 20.0, 5.0, 0.4))
-        self.assertFalse(bench.ramp_spans(0.002, 0.001, 5.0, 0.4))
-
-    def test_code_difference_both_orders(self):
-        self.assertEqual(bench.code_difference([26, 128, 230], [25, 128, 232]), 2)
-        self.assertEqual(bench.code_difference([25, 128, 232], [26, 128, 230]), 2)
-        self.assertEqual(bench.code_difference([26, 130, 230], [26, 128, 230]), 2)
+    def test_reference_counts(self):
+        # 4 us to the ground crossing, 60 us to the reference: 448 counts
+        self.assertAlmostEqual(bench.reference_counts(4000.0, 60000.0), 448.0)
+        # picoamperes: millions of counts, a figure all the same
+        self.assertGreater(bench.reference_counts(1.0e6, 1.0e12), 1.0e6)
         with self.assertRaises(bench.BenchError):
-            bench.code_difference([26, 128], [26, 128, 230])
+            bench.reference_counts(4000.0, None)
+
+    def test_read_crossings(self):
+        self.assertEqual(bench.read_crossings("x\ncrossings 4000.5 60000.25\n"),
+                         (4000.5, 60000.25))
+        self.assertEqual(bench.read_crossings("crossings 4000.5 -1.000\n"), (4000.5, None))
+        for text in ["", "crossings 4000.5\n", "crossings 4000.5 sixty\n",
+                     "crossings 1 2\ncrossings 1 2\n", "crossings -5 60000\n",
+                     "crossings nan 60000\n"]:
+            with self.assertRaises(bench.BenchError, msg=repr(text)):
+                bench.read_crossings(text)
+
+    def test_read_transistor_stamps(self):
+        line = "stamps n0 69 n1 146 n2 835, code 27, valid 1, overflow 0\n"
+        self.assertEqual(bench.read_transistor_stamps(line + "converted = 1\n"),
+                         (69, 146, 835, 27))
+        self.assertIsNone(bench.read_transistor_stamps(line + "converted = 0\n"))
+        for text in ["converted = 1\n", line, line + line + "converted = 1\n",
+                     "stamps n0 69 n1 x n2 835, code 27\nconverted = 1\n"]:
+            with self.assertRaises(bench.BenchError, msg=repr(text)):
+                bench.read_transistor_stamps(text)
+
+    def test_largest_difference_both_orders(self):
+        self.assertEqual(bench.largest_difference([26, 128, 230], [25, 128, 232]), 2)
+        self.assertEqual(bench.largest_difference([25, 128, 232], [26, 128, 230]), 2)
+        self.assertEqual(bench.largest_difference([26, 130, 230], [26, 128, 230]), 2)
+        for model, transistor in [([], []), ([26, 128], [26, 128, 230])]:
+            with self.assertRaises(bench.BenchError):
+                bench.largest_difference(model, transistor)
 
     def test_integral_nonlinearity(self):
         sweep = [(k + 0.5) / 4096 for k in range(4096)]
@@ -200,14 +255,6 @@ class TestBenchArithmetic(unittest.TestCase):
             bench.read_results(line, 2)
         with self.assertRaises(bench.BenchError):
             bench.read_results("result 0.5 12x 0 68 442 817\n", 1)
-
-    def test_read_transistor_code(self):
-        text = "stamps n0 68 n1 442 n2 817, code 128\nconverted = 1\n"
-        self.assertEqual(bench.read_transistor_code(text), 128)
-        with self.assertRaises(bench.BenchError):
-            bench.read_transistor_code("converted = 1\n")
-        with self.assertRaises(bench.BenchError):
-            bench.read_transistor_code("stamps n0 68 n1 442 n2 817, code 128\nconverted = 0\n")
 
 
 if __name__ == "__main__":

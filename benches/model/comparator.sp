@@ -1,15 +1,18 @@
-SOPRA model blocks: reference, ramp start, comparator offset and delay
+SOPRA model blocks: reference, comparator offset and delay
 * ---------------------------------------------------------------------------
-* comparator.sp  -  reference, ramp and comparator figures for the model
+* comparator.sp  -  reference and comparator figures for the model
 * ---------------------------------------------------------------------------
 
-* sequence; the static run holds the reset and steps the mux later
-.param t_release   = 25u
+* The ramp stays in reset and a probe source in series with it sweeps the
+* comparator input, so that these figures need no working ramp. The ramp
+* run's probe rises at 8 mV/us, the ramp's slope at the typical corner.
+.param t_probe     = 25u
 .param t_step      = 35u
-.param probe_low   = 0
-.param probe_high  = 0
-.param probe_start = 0
-.param probe_end   = 0
+.param probe_slope = 8k
+.param probe_low   = {(27u - t_probe) * probe_slope}
+.param probe_high  = {(97u - t_probe) * probe_slope}
+.param probe_start = {(100u - t_probe) * probe_slope}
+.param probe_end   = {(175u - t_probe) * probe_slope}
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -18,7 +21,7 @@ Vddd vddd 0 {vddd}
 * logic inputs: 2 ns edges through 1 kOhm into kit buffers on vddd
 Ven     en_source     0 PWL(0 0 1u 0 1.002u {vddd})
 Venr    enr_source    0 PWL(0 0 23u 0 23.002u {vddd})
-Vrst    rst_source    0 PWL(0 {vddd} {t_release} {vddd} {t_release+2n} 0)
+Vrst    rst_source    0 {vddd}
 Vsg     sg_source     0 PWL(0 {vddd} {t_step} {vddd} {t_step+2n} 0)
 Vsr     sr_source     0 PWL(0 0 {t_step+125n} 0 {t_step+127n} {vddd})
 Ren     en_source     en_pad     1k
@@ -49,19 +52,20 @@ XCwramp vramp 0 cparasitic c=5f
 XCwmux  vmux  0 cparasitic c=5f
 XCwcmp  comp  0 cparasitic c=4f
 
-* Zero in the ramp run; in the static run a slow sweep on the held ramp.
-Vprobe inp vramp PWL(0 0 27u {probe_low} 97u {probe_high}
+* ramp run: a rise from t_probe; static run: slow sweeps across both trips
+Vprobe inp vramp PWL(0 0 {t_probe} 0 27u {probe_low} 97u {probe_high}
 + 100u {probe_start} 105u {probe_start} 175u {probe_end})
 
 .control
 save v(en) v(ramp_reset) v(comp_out) v(inp) v(vmux) v(vramp) v(vref) v(vddd)
 
-* ramp run: release, ground crossing, mux to vref, reference crossing;
+* ramp run: probe rise, ground crossing, mux to vref, reference crossing;
 * edges are taken at the buffered output, which the controller sees
 tran 20n 100u
 let half = v(vddd)[0] / 2
 meas tran t_en   when v(en)=$&half rise=1
-meas tran t_rel  when v(ramp_reset)=$&half fall=1
+let vprobe = v(inp) - v(vramp)
+meas tran t_rel  when vprobe=0.5m rise=1
 meas tran t_out1 when v(comp_out)=$&half rise=1 from=$&t_rel
 meas tran t_out2 when v(comp_out)=$&half rise=1 from=37u
 meas tran vrefm  find v(vref) at=24.9u
@@ -72,24 +76,19 @@ meas tran t_63   when v(vref)=$&vref_63 rise=1 from=$&t_en
 let vref_v      = vrefm
 let vref_tau_us = (t_63 - t_en) * 1e6
 
-* time to the first level, for the ramp's start level
-let level_low = 0.05
 meas tran v_held find v(vramp) at=24.9u
-meas tran t_low  when v(vramp)=$&level_low rise=1 from=$&t_rel
-let ramp_low_ns = (t_low - t_rel) * 1e9
 let vdiff = v(inp) - v(vmux)
 meas tran vx1 find vdiff at=$&t_out1
 meas tran vx2 find vdiff at=$&t_out2
 echo "vref_v = $&vref_v"
 echo "vref_tau_us = $&vref_tau_us"
-echo "ramp_low_ns = $&ramp_low_ns"
 
-* static run: the ramp held in reset, inp swept at 0.1 mV/us across the trip
+* static run: inp swept at 0.1 mV/us across each trip
 let low   = vx1 - v_held - 6e-3
 let high  = vx1 - v_held + 1e-3
 let start = vrefm + vx2 - v_held - 6e-3
 let end   = vrefm + vx2 - v_held + 1e-3
-alterparam t_release   = 1
+alterparam t_probe     = 26u
 alterparam t_step      = 100u
 alterparam probe_low   = $&low
 alterparam probe_high  = $&high

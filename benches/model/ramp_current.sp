@@ -3,6 +3,10 @@ SOPRA model blocks: ramp current at two output levels
 * ramp_current.sp  -  ramp output current against its voltage
 * ---------------------------------------------------------------------------
 
+* held levels of the ramp output
+.param level_low  = 0.05
+.param level_high = 0.35
+
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -25,19 +29,21 @@ Xcomp  vdda 0 en_ramp ibias_comp vramp vmux comp                        sopra_co
 Vmux   vmux  0 0
 XCwramp vramp 0 cparasitic c=5f
 
-* ramp output held at 50 mV, then at 350 mV
-Vforce vramp 0 PWL(0 0.05 20u 0.05 20.1u 0.35)
+* ramp output held at the low level, then at the high one
+Vforce vramp 0 PWL(0 {level_low} 20u {level_low} 20.1u {level_high})
 
 .control
 save v(vramp) v(vref) i(Vforce)
 tran 20n 40u
 meas tran i_low  avg i(Vforce) from=15u to=19u
 meas tran i_high avg i(Vforce) from=35u to=39u
-meas tran reference_v find v(vref) at=39u
+meas tran level_low_v  find v(vramp) at=19u
+meas tran level_high_v find v(vramp) at=39u
 let current_low_na  = i_low * 1e9
 let current_high_na = i_high * 1e9
 echo "current_low_na = $&current_low_na"
 echo "current_high_na = $&current_high_na"
-echo "reference_v = $&reference_v"
+echo "level_low_v = $&level_low_v"
+echo "level_high_v = $&level_high_v"
 .endc
 .end

@@ -68,9 +68,11 @@ The cells and their sources are listed in the following table.
 | `sopra_adc_model` | `model/sopra_adc_model.sv` | real-number model of `sopra_adc`, parameters from the model bench |
 
 The model bench (`benches/model.py`) simulates the four leaf cells at each corner
-(`benches/model/`), writes the model's parameter file, runs the model with the controller in
-Icarus over 4,096 inputs, and at the typical corner compares it with three transistor
-conversions. The controller's self-checking bench and reset test are in `tests/controller/`,
+(`benches/model/`), writes the model's parameter file, takes the span from the model's own ramp
+equation, runs the model with the controller in Icarus over 4,096 inputs, and at the typical
+corner compares its stamps and codes with three transistor conversions. The comparator and step
+runs hold the ramp in reset and drive the comparator from a probe ramp, so the model runs
+whatever the ramp does. The controller's self-checking bench and reset test are in `tests/controller/`,
 and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow
 (`make flow`).
 
@@ -161,7 +163,8 @@ The table is written by `make datasheet` (`scripts/datasheet.py`) from the runs'
 On `sopra_ref.toml` the drawn reference has no DRC error and its LVS matches the schematic.
 The planted faults are caught: the kick's gate tied to ground fails `ref_startup`, the ramp's
 cascode gate on the mirror's midpoint fails `model_span`, the correction that drops n0 fails
-`controller_bench`, and the dropped via in a PTAT pair fails LVS.
+`controller_bench`, and a trunk loop that starts one level late, and so leaves out a via on
+every trunk, fails LVS.
 
 In that run every row is met but sleep_current, which reads 179.1 nA at fast_hot against the
 project's 50 nA and stands in `signoff/pending`, which CI prints, with its best figure after

@@ -302,8 +302,9 @@ run by ``signoff sim`` at the typical corner on 2026-12-26.
 .. image:: ref_startup.png
 
 The code error against the input at the typical corner is shown below. The line is the model
-with the controller over 4,096 inputs, from the model bench of ``signoff/sopra.toml``, and the
-points are the transistor conversions of the same run, with the extracted reference and the
+with the controller over 4,096 inputs, from the model bench of ``signoff/sopra.toml`` in the
+clean-clone run that gives the tables of section 4, and the points are the transistor
+conversions of the same run, with the extracted reference and the
 other cells as schematics. The model's error is its quantisation
 to whole codes and half-period stamps, plus the ramp's bow.
 

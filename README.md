@@ -87,10 +87,11 @@ upper NMOS sit in isolated p-wells. The picture below is made by `make plots` wi
 ## 2. Results
 
 The table gives every row of `signoff/sopra.toml` and `signoff/sopra_ref.toml` with the bench
-and configuration that made it, from the run of `.ci/run` on a clean clone of commit ab768d7 on
-2026-12-26 with an empty HOME, which took 1,021 s of wall time and 124 CPU minutes on 8 cores. In every bench of `sopra.toml` the
-reference is the extraction of its drawn layout, and the ramp, the comparator, the mux and the
-step register are schematics with the kit's wire loads; the controller runs in d_cosim under
+and configuration that made it, from the run of `.ci/run` on a clean clone of commit 7d83751 on
+2026-12-26 with an empty HOME, which took 1,111 s of wall time (18.5 minutes, inside the aim of
+30) and 133 CPU minutes on 8 cores. In every bench of `sopra.toml` the reference is the
+extraction of its drawn layout, and the ramp, the comparator, the mux and the step register are
+schematics with the kit's wire loads; the controller runs in d_cosim under
 Icarus, or under Verilator in `conversion_verilator`. Two benches read the reference's
 schematic instead, because they probe its devices by name or open its inner loops:
 `ref_loops` and `ref_branches`. The model's figures come from the real-number model with
@@ -119,7 +120,7 @@ The table is written by `make datasheet` (`scripts/datasheet.py`) from the runs'
 | tc_ref_extracted | at most 150 | 30.24 to 54.46 | ppm/C | typical, slow_cold, fast_hot | met | extracted | signoff/sopra_ref.toml, bench ref_tempco |
 | function_typical | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
 | function | at least 1 | 1 |  | typical, slow_cold, fast_hot | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
-| first_code | at most 120 | 80.34 to 83.71 | us | typical, slow_cold, fast_hot | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
+| first_code | at most 120 | 80.59 to 83.96 | us | typical, slow_cold, fast_hot | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
 | error_10 | -1.5 to 1.5 | 0.4 | LSB | typical | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
 | error_50 | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
 | error_90 | -1.5 to 1.5 | -0.4 | LSB | typical, slow_cold, fast_hot | met | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
@@ -150,11 +151,14 @@ The table is written by `make datasheet` (`scripts/datasheet.py`) from the runs'
 | sleep_current | at most 50 | 179.1 | nA | fast_hot | not met | extracted reference, schematic cells | signoff/sopra.toml, bench power_down |
 | conversion_energy | printed | 0.4958 | nJ | typical | printed | extracted reference, schematic cells | signoff/sopra.toml, bench conversion |
 | model_agreement | at most 1 | 0 | LSB | typical | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
-| model_span | 256 to 560 | 369.5 to 388 | counts | typical, slow_cold, fast_hot | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
+| stamp_n0 | at most 2 | 0 | half periods | typical | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
+| stamp_n1 | at most 2 | 1 | half periods | typical | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
+| stamp_n2 | at most 2 | 1 | half periods | typical | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
+| model_span | 256 to 560 | 369.3 to 388.1 | counts | typical, slow_cold, fast_hot | met | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
 | model_inl | at most 0.5 | 0.2812 | LSB | typical | met, stretch | model, parameters from the extracted reference and schematic cells | signoff/sopra.toml, bench model |
 | controller_bench | at most 0 | 0 |  | once | met | logic, model | signoff/sopra.toml, bench controller |
 | controller_reset | at most 0 | 0 |  | once | met | logic, model | signoff/sopra.toml, bench controller |
-| flow_slack | at least 0 | 0.1023 | ns | once | met | routed layout | signoff/sopra.toml, bench controller_flow |
+| flow_slack | at least 0 | 0.1153 | ns | once | met | routed layout | signoff/sopra.toml, bench controller_flow |
 | flow_violations | at most 0 | 0 |  | once | met | routed layout | signoff/sopra.toml, bench controller_flow |
 | latchup_ties | at most 0 | 0 |  | once | met | drawn layout | signoff/sopra.toml, bench layout_rules |
 | wide_metal_spacing | at most 0 | 0 |  | once | met | drawn layout | signoff/sopra.toml, bench layout_rules |

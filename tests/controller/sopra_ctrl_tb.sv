@@ -495,6 +495,18 @@ module sopra_ctrl_tb;
         return (ramp_v(arrive) - offset_v(0.0)) / slope_share / p[VREF];
     endfunction
 
+    // Wait for the state within the clock limit
+    task automatic reach_state(input int state, output bit reached);
+        int clocks;
+        clocks  = 0;
+        reached = state_seen() == state;
+        while (!reached && clocks < CONVERSION_CLOCKS) begin
+            @(negedge clk);
+            clocks++;
+            reached = state_seen() == state;
+        end
+    endtask
+
     // -----------------------------------------------------------------------
     // Reset in one state, then a normal conversion
     // -----------------------------------------------------------------------
@@ -512,7 +524,6 @@ module sopra_ctrl_tb;
 
     task automatic check_reset_in(input int state, input real after_fraction);
         bit finished, reached;
-        int clocks;
 
         begin_case($sformatf("reset in %s", state_name(state)));
         load_corner(TYPICAL);
@@ -524,13 +535,7 @@ module sopra_ctrl_tb;
         pulse_start();
         if (state == STATE_DONE)
             wait_done(finished);
-        clocks  = 0;
-        reached = state_seen() == state;
-        while (!reached && clocks < CONVERSION_CLOCKS) begin
-            @(negedge clk);
-            clocks++;
-            reached = state_seen() == state;
-        end
+        reach_state(state, reached);
         repeat (clocks_into(state)) @(negedge clk);
 
         if (!reached || state_seen() != state) begin
@@ -678,13 +683,7 @@ module sopra_ctrl_tb;
             @(negedge clk);
             clocks++;
         end
-        clocks  = 0;
-        reached = state_seen() == state;
-        while (!reached && clocks < CONVERSION_CLOCKS) begin
-            @(negedge clk);
-            clocks++;
-            reached = state_seen() == state;
-        end
+        reach_state(state, reached);
         repeat (clocks_in) @(negedge clk);
         if (!reached || state_seen() != state) begin
             fail("state not reached");

@@ -474,7 +474,8 @@ Icarus runs of the controller on the model. The table lists what it found.
      - The model's comparator decides from ``en_ramp`` on and sees the held ramp at 0 V, so a
        threshold below ground keeps it high through the release. The limit stays at n0 under
        4 half periods, two clock periods; a working comparator's ground crossing gives n0 of
-       50 half periods or more.
+       50 half periods or more (the model with the parameter files of the three corners,
+       from signoff sim runs of the model bench on 2026-12-26).
      - the controller bench's cases "comparator high at release" and "ground step 20 ns after
        release" (overflow) and "ground step 100 ns after release" (a code)
    * - 38

@@ -686,8 +686,9 @@ the comparator's input through a probe source in series with the held ramp, risi
 the ramp's slope at typical. The step deck clears its step register from a separate buffered
 line released at 25 us. All four block runs now complete whatever the ramp does, the model
 always runs, and the span is the model's own ground-to-reference time. With the planted ramp
-fault at typical the held currents read 0.14 nA, the model's reference crossing comes 14.2 ms
-after release, and model_span reads 105,279 counts. The ramp's own slope is 8.3 and 7.6 mV/us
+fault at typical (signoff sim of the model bench on a patched copy, schematic cells and
+extracted reference) the held currents read 0.14 nA, the model's reference crossing comes
+14.2 ms after release, and model_span reads 105,279 counts. The ramp's own slope is 8.3 and 7.6 mV/us
 at slow_cold and fast_hot, within 5% of the probe's.
 
 5.2 Start level from the level shortly after release
@@ -729,5 +730,6 @@ The planted LVS fault was a list of vias to leave out and a branch for it in the
 script. Its first replacement, the strip loop of every MOS one strip short, stopped the script
 with a KeyError on ibias_ramp, whose every pin it had removed, and a crash is no catch. The
 fault is now the trunk loop starting one level late, which builds, leaves out the Via2 of each
-trunk's lowest track, and fails LVS with 83 nets in the layout against 56 in the schematic.
+trunk's lowest track, and fails LVS with 83 nets in the layout against 56 in the schematic
+(signoff run of sopra_ref.toml with only LVS, on a patched copy).
 

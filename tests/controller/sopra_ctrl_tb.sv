@@ -666,6 +666,14 @@ module sopra_ctrl_tb;
         end
     endtask
 
+    // Exactly one conversion since the count given, judged, then none
+    task automatic expect_one_conversion(input int conversions_before);
+        finish_and_judge("conversion");
+        if (conversions - conversions_before != 1)
+            fail($sformatf("%0d conversions, 1 expected", conversions - conversions_before));
+        expect_quiet(HELD_CLOCKS);
+    endtask
+
     // Edges given in a state of the first conversion: clocks_in clocks
     // into the state, edges of one clock, gap clocks apart
     task automatic check_start_during(input int state, input int clocks_in, input int edges);
@@ -716,10 +724,7 @@ module sopra_ctrl_tb;
         @(posedge clk);
         #(phase_ns) start = 1'b1;
         #(clocks_high * CLOCK_NS) start = 1'b0;
-        finish_and_judge("conversion");
-        if (conversions - conversions_before != 1)
-            fail($sformatf("%0d conversions, 1 expected", conversions - conversions_before));
-        expect_quiet(HELD_CLOCKS);
+        expect_one_conversion(conversions_before);
         end_case();
     endtask
 
@@ -745,10 +750,7 @@ module sopra_ctrl_tb;
             start = 1'b1;
         end
         @(negedge clk) start = 1'b0;
-        finish_and_judge("conversion");
-        if (conversions - conversions_before != 1)
-            fail($sformatf("%0d conversions, 1 expected", conversions - conversions_before));
-        expect_quiet(HELD_CLOCKS);
+        expect_one_conversion(conversions_before);
         end_case();
     endtask
 

@@ -30,6 +30,7 @@ NETLIST = {
     "controller":           "logic, model",
     "controller_flow":      "routed layout",
     "layout_rules":         "drawn layout",
+    "layout_coupling":      "extracted layout",
 }
 
 SECTIONS = [
@@ -53,7 +54,7 @@ SECTIONS = [
      ["model_agreement", "stamp_n0", "stamp_n1", "stamp_n2", "model_span", "model_inl"]),
     ("The controller and the drawn layout are checked by the following rows.",
      ["controller_bench", "controller_reset", "flow_slack", "flow_violations", "latchup_ties",
-      "wide_metal_spacing"]),
+      "wide_metal_spacing", "floating_wells", "enable_coupling"]),
 ]
 
 

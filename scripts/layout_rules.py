@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# layout_rules.py  -  LU.b and wide-metal spacing on a GDS
+# layout_rules.py  -  latch-up, wide metal, floating wells, enable coupling
 # ---------------------------------------------------------------------------
 import math
 import os
@@ -10,12 +10,31 @@ import klayout.db as db
 
 # layer numbers
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 PWELL_BLOCK = (46, 21)
 IND = (27, 0)
+
+# metal stack, lowest first
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
+# metal, label texts, pin shapes and texts
+LABELS = [((8, 0), (8, 25), (8, 2)), ((10, 0), (10, 25), (10, 2)), ((30, 0), (30, 25), (30, 2))]
+
+# nets of this core
+ANALOG_NETS = ["vref", "xcore_xiref_bgate", "rgate", "xcore_vdiv", "step",
+               "xcore_xptat_mirror1", "xcore_xptat_mirror2"]
+ENABLE_NETS = ["en", "xcore_en_b", "xcore_xkick_en_b", "xcore_xkick_timer",
+               "xcore_xkick_armed", "xcore_xkick_armed_stack", "xcore_xkick_fire",
+               "xcore_xkick_fire_b", "xcore_xkick_stack", "xcore_xkick_kick1",
+               "xcore_xkick_kick2"]
+# coupling limits, fF
+COUPLING_SHOWN = 0.1
+COUPLING_COUNTED = 0.5
 
 # latch-up reach
 LU_B_REACH = 20.0
@@ -127,15 +146,182 @@ def wide_markers(layout, top, layer, width, space, run):
     return pairs.polygons().merged()
 
 
+def floating_wells(layout, top):
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(layer, name):
+        return extractor.make_layer(layout.layer(*layer), name)
+
+    def derived(region, name):
+        extractor.register(region, name)
+        return region
+
+    nwell = drawn(NWELL, "nwell")
+    buried = drawn(NBULAY, "nbulay")
+    if nwell.is_empty() and buried.is_empty():
+        return []
+    activ = drawn(ACTIV, "activ")
+    gatpoly = drawn(GATPOLY, "gatpoly")
+    psd = drawn(PSD, "psd")
+    cont = drawn(CONT, "cont")
+    isolated = derived(buried - nwell, "isolated_pwell")
+    diffusion = activ - gatpoly
+    ntap = derived((diffusion & nwell) - psd, "ntap")
+    ptap = derived(diffusion & psd & isolated, "ptap")
+    # substrate ties count as terminals too
+    terminal = derived(diffusion - ntap - ptap, "terminal")
+
+    for layer in (nwell, buried, isolated, ntap, ptap, terminal, gatpoly, cont):
+        extractor.connect(layer)
+    extractor.connect(nwell, buried)
+    extractor.connect(ntap, nwell)
+    extractor.connect(ptap, isolated)
+    for layer in (ntap, ptap, terminal, gatpoly):
+        extractor.connect(cont, layer)
+
+    # metal stack
+    metals = [drawn(layer, f"metal{number + 1}") for number, layer in enumerate(METALS)]
+    vias = [drawn(layer, f"via{number + 1}") for number, layer in enumerate(VIAS)]
+    extractor.connect(cont, metals[0])
+    for number, via in enumerate(vias):
+        extractor.connect(via)
+        extractor.connect(metals[number])
+        extractor.connect(metals[number + 1])
+        extractor.connect(via, metals[number])
+        extractor.connect(via, metals[number + 1])
+
+    # labels and pins
+    texts = []
+    pins = []
+    for number, (metal, label, pin) in enumerate(LABELS):
+        metal_region = metals[METALS.index(metal)]
+        for layer, kind in ((label, "label"), (pin, "pin")):
+            text_layer = extractor.make_text_layer(layout.layer(*layer), f"{kind}_text{number + 1}")
+            extractor.connect(metal_region, text_layer)
+            texts.append(text_layer)
+        pin_layer = extractor.make_polygon_layer(layout.layer(*pin), f"pin{number + 1}")
+        extractor.connect(pin_layer)
+        extractor.connect(metal_region, pin_layer)
+        pins.append(pin_layer)
+
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        fail(f"no extracted circuit for cell {top.name}")
+
+    def index(layer):
+        return extractor.layer_index(layer)
+
+    def has_polygons(net, layers):
+        return any(not extractor.polygons_of_net(net, index(layer)).is_empty() for layer in layers)
+
+    def has_texts(net):
+        return any(not extractor.texts_of_net(net, index(layer)).is_empty() for layer in texts)
+
+    wells = []
+    for net in circuit.each_net():
+        nwell_shapes = (extractor.polygons_of_net(net, index(nwell))
+                        + extractor.polygons_of_net(net, index(buried))).merged()
+        pwell_shapes = extractor.polygons_of_net(net, index(isolated)).merged()
+        if nwell_shapes.is_empty() and pwell_shapes.is_empty():
+            continue
+        if has_texts(net) or has_polygons(net, pins + [terminal, gatpoly]):
+            continue
+        wells += [("NWell", polygon.bbox()) for polygon in nwell_shapes.each()]
+        wells += [("PWell", polygon.bbox()) for polygon in pwell_shapes.each()]
+    return sorted(wells, key=lambda item: (item[1].left, item[1].bottom, item[0]))
+
+
+# nodes, and coupling in fF by net pair
+def read_netlist(path):
+    try:
+        with open(path) as stream:
+            raw_lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        fail(f"{path}: unreadable netlist ({error})")
+    lines = []
+    for number, line in enumerate(raw_lines, 1):
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        elif stripped and not stripped.startswith("*"):
+            lines.append((number, stripped))
+    if not lines:
+        fail(f"{path}: netlist is empty")
+
+    nodes = set()
+    couplings = {}
+    for number, line in lines:
+        words = line.lower().split()
+        kind = words[0][0]
+        terminals = [word for word in words[1:] if "=" not in word]
+        if words[0] == ".subckt":
+            nodes.update(terminals[1:])
+        elif kind == "x":
+            nodes.update(terminals[:-1])
+        elif kind in "rld":
+            nodes.update(terminals[:2])
+        elif kind == "q":
+            nodes.update(terminals[:3])
+        elif kind == "m":
+            nodes.update(terminals[:4])
+        if kind != "c":
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            farads = float(words[3])
+        except ValueError:
+            fail(f"{path}:{number}: cannot parse capacitor line: {line}")
+        if not math.isfinite(farads):
+            fail(f"{path}:{number}: bad capacitance: {line}")
+        first, second = words[1], words[2]
+        nodes.update((first, second))
+        pair = tuple(sorted((first, second)))
+        couplings[pair] = couplings.get(pair, 0.0) + farads * 1e15
+    return nodes, couplings
+
+
+def enable_couplings(path):
+    nodes, couplings = read_netlist(path)
+    missing = [net for net in ANALOG_NETS + ENABLE_NETS if net not in nodes]
+    if missing:
+        fail(f"{path}: listed nets not in the netlist: {', '.join(missing)}")
+    analog = set(ANALOG_NETS)
+    enable = set(ENABLE_NETS)
+    pairs = []
+    for (first, second), femtofarads in couplings.items():
+        if first in analog and second in enable:
+            pairs.append((round(femtofarads, 6), first, second))
+        elif second in analog and first in enable:
+            pairs.append((round(femtofarads, 6), second, first))
+    return sorted(pairs, key=lambda item: (-item[0], item[1], item[2]))
+
+
 def location(box, dbu):
     return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
             f"-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
 
 
+def arguments():
+    words = sys.argv[1:]
+    netlist = None
+    if "--netlist" in words:
+        position = words.index("--netlist")
+        if position + 1 >= len(words):
+            fail("--netlist needs a file")
+        netlist = words[position + 1]
+        del words[position:position + 2]
+    if len(words) not in (1, 2) or any(word.startswith("-") for word in words):
+        fail("usage: layout_rules.py FILE.gds [TOPCELL] [--netlist FILE.spice]")
+    return words[0], words[1] if len(words) == 2 else None, netlist
+
+
 def main():
-    if len(sys.argv) not in (2, 3):
-        fail("usage: layout_rules.py FILE.gds [TOPCELL]")
-    layout, top = load_top(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else None)
+    gds, top_name, netlist = arguments()
+    # all checks run before any output, so a failure prints no figures
+    couplings = enable_couplings(netlist) if netlist else None
+    layout, top = load_top(gds, top_name)
     dbu = layout.dbu
     findings = []
 
@@ -158,10 +344,24 @@ def main():
             counted += markers
     wide_count = len(findings) - lu_b_count
 
+    # floating wells
+    wells = floating_wells(layout, top)
+
     for rule, name, box in findings[:REPORT_LINES]:
         print(f"{rule:7s} {name:10s} {location(box, dbu)}")
+    for name, box in wells:
+        print(f"{'float':7s} {name:10s} {location(box, dbu)}")
     print(f"lu_b_violations = {lu_b_count}")
     print(f"wide_metal_violations = {wide_count}")
+    print(f"floating_wells = {len(wells)}")
+
+    if couplings is not None:
+        shown = [pair for pair in couplings if pair[0] > COUPLING_SHOWN]
+        for femtofarads, analog, enable in shown:
+            print(f"{'couple':7s} {analog:24s} {enable:24s} {femtofarads:8.3f} fF")
+        largest = couplings[0][0] if couplings else 0.0
+        print(f"enable_coupling_ff = {largest:.3f}")
+        print(f"enable_coupling_pairs = {sum(1 for pair in couplings if pair[0] > COUPLING_COUNTED)}")
 
 
 if __name__ == "__main__":

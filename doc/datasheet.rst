@@ -283,7 +283,7 @@ alone. After reset the off time of 32 clocks runs before the first conversion be
 
 While ``en_in`` is low the analog supply draws only leakage, and the macro's logic on ``vddd``
 stays powered. The sleep current of the two together is the sleep_current row of section 4,
-which is not met (section 9).
+which is not met (section 10).
 
 6. Curves
 =========
@@ -310,8 +310,9 @@ to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png
 
-The drawn reference, 180.7 um by 148.2 um, is shown below. It is made by ``make plots`` with
-``scripts/plot_layout.py``.
+The drawn reference, 174.4 um by 219.1 um, is shown below, with the enable rows at the bottom
+and the PTAT pairs and their capacitors at the top (section 9). It is made by ``make plots``
+with ``scripts/plot_layout.py``.
 
 .. image:: sopra_ref_layout.png
 
@@ -350,8 +351,133 @@ noise at the three crossings, and the reference's at the last, by the code's sen
 each stamp at 90% of the reference. These are estimates from .noise, since ngspice has no
 periodic noise analysis.
 
-9. Figures not met
-==================
+9. Layout of the reference
+==========================
+
+``layout/sopra_ref.py`` draws the reference in KLayout from the kit's PCells. It reads every
+device's width, length and finger count from the schematic, ``analog/sopra_ref.sp`` and the
+cells that it includes, and stops with an error where a drawn finger differs from the
+schematic's in width or length, or where a device's drawn fingers do not add up to its count.
+The script is the core's floorplan: a placement table of rows, a table of tracks for each
+routing channel, and the lists of trunks at the cell's two sides. It has no placer or router of
+its own.
+
+9.1 Floorplan
+-------------
+
+The rows are listed from the bottom of the cell up in the following table.
+
+====== ==================================================================================
+Rows   Contents
+====== ==================================================================================
+0, 1   enable inverters, kick one-shot and its bounded sink, divider switch, in their own
+       n-well and ptap ring; the kick's timer capacitor beside them
+2      power-down pull-downs and the bias sinks' switches, gates towards the enable rows
+3, 4   bias sinks, the 1:8 pair of the current reference, its cascode and MR
+5      PTAT generator's NMOS mirror, bias cascodes, MB strings
+6      VBE/3 divider in three isolated p-wells, npn13G2
+7, 8   pgate mirror bank, PTAT generator's PMOS pair
+9      NMOS mirrors of the two PTAT followers
+10-12  PTAT pairs of the two followers side by side; vref and step capacitors beside them
+====== ==================================================================================
+
+Routing channels run between the rows on Metal3. Sources and drains reach them upwards on
+Metal2 and gates downwards on Metal4. A net met in more than one channel rises on a Metal2
+trunk: the analog nets on the cell's left side and the enable and kick nets and vdda on its
+right. The enable and kick nets run in the channels of rows 0 to 2 only, so no track of theirs
+lies beside an analog track. vss tracks run beside every track of vref, step and vdiv, and vss
+trunks between their trunks. The ports are on Metal3 at the cell's edges: vref, ibias_ramp,
+ibias_comp and vss on the left, en and vdda on the right.
+
+9.2 Matching
+------------
+
+The matched groups are drawn as the following table gives. Every finger is a device of its
+own, so each sees the same diffusion and neighbours, and each row of a group has a dummy
+finger at both ends, tied off to its body.
+
+================================= ===================================================================
+Group                             Arrangement
+================================= ===================================================================
+PTAT pairs xa:xb (2:23)           three rows of nine fingers, xa in the middle of the outer rows;
+                                  23 fingers on two rows would leave xb's centroid a 46th of the
+                                  row pitch off in y
+PTAT mirrors xm1a:xm1b, xm2a:xm2b ABBA in one row, two 2 um fingers each
+generator mirror xmm1:xmm2        ABBA in one row
+1:8 pair xmn1:xmn2                one row, xmn1 in the middle
+generator pair xmd1:xmd2 (1:10)   one row, xmd1 in the middle
+bias sinks                        the reference stack xmn3 and xmn3b and its two copies on two rows,
+                                  cross-coupled
+pgate mirror bank                 22 fingers of xmp1 to xmp5, the divider's xmp, xt1 and xt2 on two
+                                  rows, the second the first turned by 180 degrees
+divider xmf, xmu, xml             three isolated p-wells of one size at one pitch (xml's tied to vss);
+                                  xmu and xml have a dummy at each side, the follower's four fingers
+                                  fill its well
+================================= ===================================================================
+
+The layout script prints the offset of each member's gate centroid from its group's, in x and
+y, and stops at 0.1 um. Every offset of every group is 0.000 um in both axes (``make layout``
+at commit 0c7f172). The cascodes xmc1 to xmc3 are single fingers in one row and share no
+centroid; their mismatch moves only the sinks' drain voltage.
+
+9.3 Checks of the drawn cell
+----------------------------
+
+Besides DRC and LVS (section 4), the drawn cell is measured by the project's own script,
+``scripts/layout_rules.py``: latch-up ties (LU.b), wide-metal spacing, wells whose net reaches
+no terminal (floating_wells), and, on the extraction, the largest coupling of vref, bgate,
+rgate or a PTAT gate to an enable or kick net (enable_coupling, at most 0.5 fF). Their rows are
+in section 4.
+
+The former drawing had six faults that DRC and LVS do not see. The following table gives each,
+and what the redrawn cell gives, from the GDS of commit 0c7f172 and its extraction by
+``signoff extract``.
+
+================================================ ===============================================
+Fault of the former drawing                      Redrawn cell
+================================================ ===============================================
+the isolated wells' rings floated                floating_wells 0; the ring's via lands on its
+                                                 Metal1 bar
+six mirror devices drawn at half the schematic's every finger checked against the schematic;
+finger width                                     the extraction gives 4 um fingers for xmm1 and
+                                                 xmm2 and 2 um for xm1a to xm2b, as drawn in the
+                                                 schematic
+matched groups with centroids apart by up to     every offset 0.000 um in x and y
+5.66 um
+vref, bgate, rgate and a PTAT mirror beside      largest coupling of a pair 0.024 fF
+enable and kick nets, up to 20.1 fF a pair
+kick and enable gates in the analog rows' taps   own n-well and ptap ring, at the bottom
+and well
+bias outputs as stubs inside the cell            ibias_ramp and ibias_comp at the left edge
+================================================ ===============================================
+
+The schematic and the extraction give the same reference, as the following table shows. The
+values are the reference at the end of each of ref_tempco's runs at the typical corner, from
+``signoff sim signoff/sopra_ref.toml ref_tempco --corner typical``, with and without
+``--schematic``, at commit 0c7f172 on 2026-12-26.
+
+=========== ================ ================= ==========
+Temperature Schematic (V)    Extraction (V)    Difference
+=========== ================ ================= ==========
+-40 C       0.377102         0.377103          0.001 mV
+-27.5 C     0.377519         0.377520          0.001 mV
+-15 C       0.377772         0.377774          0.002 mV
+-2.5 C      0.377883         0.377885          0.002 mV
+10 C        0.377871         0.377873          0.002 mV
+22.5 C      0.377753         0.377756          0.003 mV
+35 C        0.377549         0.377551          0.002 mV
+47.5 C      0.377279         0.377282          0.003 mV
+60 C        0.376981         0.376984          0.003 mV
+72.5 C      0.376703         0.376706          0.003 mV
+85 C        0.376458         0.376463          0.005 mV
+=========== ================ ================= ==========
+
+In the same runs, and in those at slow_cold and fast_hot, the temperature coefficient is 30.20,
+34.43 and 54.20 ppm/C on the schematic and 30.16, 34.46 and 54.32 ppm/C on the extraction
+(typical, slow_cold, fast_hot). Row tc_ref_extracted in section 4 gives the clean-clone run's.
+
+10. Figures not met
+===================
 
 One row of section 4 is not met. It stands in ``signoff/pending`` with its best figure.
 

@@ -10,7 +10,8 @@ Each failure below was met in simulation of the schematic while the first circui
 while its corners and mismatch were closed, while the model, the controller's benches and
 its flow were built (section 3), while the circuit was repaired after the review of the
 signed-off design (section 4), or while the model, the controller and the record were repaired
-(section 5).
+(section 5), and in the layout's build and checks while the reference's layout was redrawn
+(section 6).
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -732,4 +733,33 @@ with a KeyError on ibias_ramp, whose every pin it had removed, and a crash is no
 fault is now the trunk loop starting one level late, which builds, leaves out the Via2 of each
 trunk's lowest track, and fails LVS with 83 nets in the layout against 56 in the schematic
 (signoff run of sopra_ref.toml with only LVS, on a patched copy).
+
+6. Redraw of the reference's layout
+===================================
+
+6.1 Layout script that exited 0 without a GDS
+---------------------------------------------
+The layout script stopped on a table error by raising SystemExit with a message. KLayout's
+``-r`` runner then ended with exit status 0 and wrote no GDS, so ``make layout`` would have
+gone on. The script now prints the message to stderr and calls ``sys.exit(1)``, which KLayout
+passes on.
+
+6.2 Narrow PMOS read from its diffusion outline
+-----------------------------------------------
+The check of each drawn device against the schematic read the finger width from the Activ
+outline, and stopped on kick.xmtp: 0.3 um drawn against 0.15 um. The PCell widens the diffusion
+at the contacts of a finger under 0.3 um. The check now reads the channel, Activ under
+GatPoly.
+
+6.3 Isolated wells drawn too close
+----------------------------------
+With the space between isolated wells left out of the row's advance, the three divider wells
+sat 0.6 um apart, and DRC gave 6 markers of NW.b (0.62 um) and 2 of NBL.b (1.5 um). The row
+again advances by the 2.6 um between buried layers after each isolated well.
+
+6.4 One body tap for a wide isolated well
+-----------------------------------------
+The own LU.b check found one N+ area beyond 20 um of a tie: the left dummy of xml's well, whose
+only body tap was at the well's right, 36 um away. No ptap strip of another row reaches that
+well. Each isolated well now has a body tap at both sides.
 

@@ -398,11 +398,14 @@ def content_width(items):
     return sum(item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
 
 
+def item_device(item):
+    return item.removeprefix("isolbox/").removeprefix("dummy/").partition(":")[0].partition("+")[0]
+
+
 def isolbox(cell, row, x, items, inner_width):
-    body = DEVICES[items[-1].removeprefix("dummy/").partition(":")[0]][7]
+    body = DEVICES[item_device(items[-1])][7]
     tap_w = 1.0
-    height = max(DEVICES[item.removeprefix("dummy/").partition(":")[0]][1]
-                 / DEVICES[item.removeprefix("dummy/").partition(":")[0]][3] for item in items)
+    height = max(DEVICES[item_device(item)][1] / DEVICES[item_device(item)][3] for item in items)
     inner_w = ISO_MARGIN + tap_w + ISO_MARGIN + inner_width + ISO_MARGIN + tap_w + ISO_MARGIN
     inner_h = 3 * ISO_MARGIN + height
     box_x, box_y = x + 1.05, -2 * ISO_MARGIN
@@ -429,10 +432,10 @@ def isolbox(cell, row, x, items, inner_width):
     outline = metal.bbox()
     probe = pya.Region(pya.Box(outline.left, outline.bottom, outline.left + 1000, outline.top))
     bar = (metal & probe).bbox().to_dtype(layout.dbu)
-    ring_x = box_x + bar.center().x
-    ring_y = box_y + bar.center().y
     if bar.width() < 0.2:
         fail(f"isolbox ring bar of {bar.width()} um holds no via")
+    ring_x = box_x + bar.center().x
+    ring_y = box_y + bar.center().y
     square(cell, "Via1", ring_x, ring_y, CUT)
     box(cell, "Metal1", box_x + bar.left, ring_y - LANDING - 0.05, box_x + bar.right, ring_y + LANDING + 0.05)
     pins.append((ring_x, ring_y, "vdda", "up"))
@@ -496,10 +499,6 @@ def tap_strip(cell, kind, x1, x2, y, net):
     place(cell, pcell, x1, y)
     square(cell, "Via1", x1 + 0.5, y + TAP_HEIGHT / 2, CUT)
     return [(x1 + 0.5, y + TAP_HEIGHT / 2, net, "up")]
-
-
-def item_device(item):
-    return item.removeprefix("isolbox/").removeprefix("dummy/").partition(":")[0].partition("+")[0]
 
 
 def build_row(index, row):

@@ -29,12 +29,8 @@ METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
 
 # nets the script lists
-ANALOG_NETS = ["vref", "xcore_xiref_bgate", "rgate", "xcore_vdiv", "step",
-               "xcore_xptat_mirror1", "xcore_xptat_mirror2"]
-ENABLE_NETS = ["en", "xcore_en_b", "xcore_xkick_en_b", "xcore_xkick_timer",
-               "xcore_xkick_armed", "xcore_xkick_armed_stack", "xcore_xkick_fire",
-               "xcore_xkick_fire_b", "xcore_xkick_stack", "xcore_xkick_kick1",
-               "xcore_xkick_kick2"]
+sys.path.insert(0, os.path.dirname(SCRIPT))
+from layout_rules import ANALOG_NETS, ENABLE_NETS  # noqa: E402
 
 
 # layout builders

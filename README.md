@@ -77,9 +77,13 @@ and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow
 (`make flow`).
 
 The reference is drawn by `layout/sopra_ref.py` (`make layout`) into `build/layout/sopra_ref.gds`,
-from the kit's PCells, and is 180.7 um by 148.2 um. Each PTAT pair is one common-centroid row of 25
-fingers with a dummy at each end, the 1:1 NMOS mirrors are interdigitated, and the divider's two
-upper NMOS sit in isolated p-wells. The picture below is made by `make plots` with
+from the kit's PCells, and is 174.4 um by 219.1 um. The script is the core's floorplan: it reads
+every device's sizes from the schematic and stops where a drawn finger would differ, places the
+rows from a table, and routes them by a table of tracks for each channel. The enable and kick
+gates sit at the bottom in their own well and ptap ring, and the PTAT pairs at the top. Every
+matched group is common-centroid with dummies, the analog nets rise on the left and the enable
+and kick nets on the right, and vss shields run beside vref and the PTAT gates. The datasheet's
+section 9 gives the floorplan and the matching. The picture below is made by `make plots` with
 `scripts/plot_layout.py`.
 
 ![sopra_ref layout](doc/sopra_ref_layout.png)

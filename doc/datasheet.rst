@@ -297,7 +297,7 @@ of ``signoff/sopra_ref.toml``.
 The reference's start-up from enable at the typical corner, on the extracted reference, is
 shown below (vref, the kick device's gate and the supply current). It is made by ``make
 plots`` with ``scripts/plot_startup.py`` from the ref_startup bench of ``signoff/sopra.toml``,
-run by ``signoff sim`` at the typical corner on 2026-12-26.
+run by ``signoff sim`` at the typical corner at commit 6f5f135 on 2026-12-26.
 
 .. image:: ref_startup.png
 

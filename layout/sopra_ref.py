@@ -608,11 +608,11 @@ for number, net in enumerate(RIGHT):
 cell_left = left_edge - TRUNK_MARGIN - max(len(LEFT) - 1, 0) * TRUNK_PITCH - EDGE_MARGIN
 cell_right = right_edge + TRUNK_MARGIN + max(len(RIGHT) - 1, 0) * TRUNK_PITCH + EDGE_MARGIN
 
-# table against pins
 def level_nets(entry):
     return [net for net in entry.split("|") if net]
 
 
+# table against pins
 pin_nets = [{pin[2] for _, pin in channel} for channel in channels]
 for number, nets in enumerate(pin_nets):
     listed = [net for entry in TRACKS[number] for net in level_nets(entry)]

@@ -763,3 +763,11 @@ The own LU.b check found one N+ area beyond 20 um of a tie: the left dummy of xm
 only body tap was at the well's right, 36 um away. No ptap strip of another row reaches that
 well. Each isolated well now has a body tap at both sides.
 
+6.5 Planted start-up fault that no longer applied
+-------------------------------------------------
+The planted fault kick_gate_grounded carried a second hunk for the layout script's typed device
+table. Once the script took its nets from the schematic that table was gone, the hunk failed
+to apply, and the faults check of the first clean-clone run ended in an error, which is no
+catch. The patch now grounds the gate in the schematic alone, and the layout follows it;
+ref_startup fails under it at typical with 28 us against 25 (signoff run of sopra.toml with
+only faults, on the redrawn cell).

@@ -292,7 +292,7 @@ about 4 mV/V to vdiv beyond VBE/3. The pair is now K = 8 at L = 4 um with a casc
 commit d0f06b1).
 
 4.2 Floating cascode gates in a scratch deck
--------------------------------------------
+--------------------------------------------
 The first scratch runs of an ideal cascode on xmn2 and on the PMOS mirrors showed no gain or a
 loss. The bias sources were named at the top level while the cascodes sat inside the
 subcircuit, where the same names were new local nodes, so every cascode gate floated. With the

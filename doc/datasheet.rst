@@ -394,7 +394,8 @@ ibias_comp and vss on the left, en and vdda on the right.
 
 The matched groups are drawn as the following table gives. Every finger is a device of its
 own, so each sees the same diffusion and neighbours, and each row of a group has a dummy
-finger at both ends, tied off to its body.
+finger at both ends, tied off to its body. The divider's follower is the exception: it is two
+devices of two fingers on shared diffusion, with no dummies in its well.
 
 ================================= ===================================================================
 Group                             Arrangement

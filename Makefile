@@ -8,6 +8,7 @@ CONFIG   := signoff/sopra.toml
 VVP      := build/rtl/sopra_ctrl.vvp
 VENV     := build/venv
 LAYOUT   := build/layout/sopra_ref.gds
+LAYOUTS  := $(LAYOUT) build/layout/sopra_comp.gds build/layout/sopra_ramp.gds
 
 # the kit's PCells register through KLAYOUT_PATH
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +23,7 @@ STARTUP  := build/signoff/sopra.sim.ref_startup/spec/ref_startup/typical/startup
 
 ctrl: $(VVP)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
 # Icarus image for d_cosim's ivlng
 $(VVP): rtl/sopra_ctrl.sv
@@ -50,9 +51,9 @@ $(VERILATOR_SO): $(VECTOR_RTL)
 	    || { cat vlnggen.log; echo "vlnggen build failed"; exit 1; }
 	mv $(dir $@).so $@
 
-# drawn reference from the kit's PCells
-$(LAYOUT): layout/sopra_ref.py
-	$(KLAYOUT) -r layout/sopra_ref.py -rd out=$@
+# drawn cells from the kit's PCells, each by its own floorplan script
+build/layout/%.gds: layout/%.py layout/drawing.py analog/%.sp
+	$(KLAYOUT) -r $< -rd out=$@
 
 # one conversion at half the reference, typical corner
 conversion: ctrl layout
@@ -61,7 +62,7 @@ conversion: ctrl layout
 # the own scripts' tests, then the sign-off of every configuration; a
 # failed one fails the test
 TESTS := tests/test_layout_rules.py tests/test_model.py tests/test_flow_figures.py \
-         tests/test_controller_runner.py tests/test_sweep_table.py
+         tests/test_controller_runner.py tests/test_sweep_table.py tests/test_ref_loops.py
 
 test: ctrl ctrl_verilator layout
 	@status=0; for test in $(TESTS); do $(PYTHON) $$test || status=1; done; \
@@ -120,11 +121,11 @@ sweep: ctrl layout
 	    --fractions $(SWEEP_FRACTIONS) --commit "$(SWEEP_COMMIT)" > build/sweep_table.rst
 	mv build/sweep_table.rst doc/sweep_table.rst
 
-# datasheet plots: reference start-up, drawn reference
-plots: doc/ref_startup.png doc/sopra_ref_layout.png
+# datasheet plots: reference start-up, drawn cells
+plots: doc/ref_startup.png doc/sopra_ref_layout.png doc/sopra_comp_layout.png doc/sopra_ramp_layout.png
 
-doc/sopra_ref_layout.png: scripts/plot_layout.py $(LAYOUT)
-	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=$(LAYOUT) -rd png=$@
+doc/%_layout.png: scripts/plot_layout.py build/layout/%.gds
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/$*.gds -rd png=$@
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

@@ -20,16 +20,16 @@ XCdly  en_d  vss   cap_cmim w=8u l=8u  $ 96 fF sets the delay; a MIM cap has no 
 * bias input behind the enable switch
 XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.57 V at slow_cold; 0.5 nA leakage at 85 C
 XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u
-XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u  $ long L for matching; the tail mirrors it 1.5:1
+XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u ng=2  $ long L for matching; the tail mirrors it 1.5:1
 
 * tail and input pair, bodies on the common source
-XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u  $ 1.5 x bias: 490 nA tail for speed
-XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u  $ twice the width: built-in offset, 32 mV at 27 C
+XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u ng=3  $ 1.5 x bias: 490 nA tail for speed
+XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u ng=2  $ twice the width: built-in offset, 32 mV at 27 C
 XMinn  d2    inn   tail  tail  sg13_lv_pmos w=3u l=3u  $ 9 um2 against mismatch
 
 * NMOS mirror load
-XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ low VGS: pair VSD at least 0.11 V with its gates at 0 V
-XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u  $ matched to the diode side
+XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ low VGS: pair VSD at least 0.11 V with its gates at 0 V
+XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ matched to the diode side
 
 * second stage
 XMcs   cs_s  d2    vss   vss   sg13_lv_nmos w=0.5u l=1u  $ small gate on d2; trips within 6 mV of d1
@@ -44,15 +44,4 @@ XMinvn out   o1    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ small gate on o1, 
 XMpo   o1    en_d  vdda  vdda  sg13_lv_pmos w=0.15u l=0.5u  $ low leakage
 XMpd2  d2    en_b  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ shortest L leaks least
 
-* wire loads
-XCwenb  en_b  vss cparasitic c=2f
-XCwens  en_s  vss cparasitic c=1f
-XCwend  en_d  vss cparasitic c=2f
-XCwdlym dly_m vss cparasitic c=1f
-XCwcss  cs_s  vss cparasitic c=1f
-XCwbias pbias vss cparasitic c=3f
-XCwtail tail  vss cparasitic c=3f
-XCwd1   d1    vss cparasitic c=2f
-XCwd2   d2    vss cparasitic c=2f
-XCwo1   o1    vss cparasitic c=2f
 .ends sopra_comp

@@ -25,11 +25,4 @@ XCramp vramp vss   cap_cmim w=56.6u l=56.6u  $ 4.8 pF: 400 clocks to 0.36 V at 3
 * reset switch
 * Shortest L: long NMOS leak more here, about 1 nA at 85 C.
 XMrst  vramp ramp_reset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ leakage 0.3 nA at 85 C, little charge injected
-
-* wire loads
-XCwenb  en_b  vss cparasitic c=2f
-XCwens  en_s  vss cparasitic c=1f
-XCwgate gate  vss cparasitic c=5f
-XCwmid  mid   vss cparasitic c=3f
-XCwcas  cas   vss cparasitic c=3f
 .ends sopra_ramp

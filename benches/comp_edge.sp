@@ -54,15 +54,17 @@ let comp    = v(xadc.comp)
 let current = -vmacro#branch
 meas tran t_release when v(ramp_reset_in)=$&half fall=1
 
-* The mux steps as soon as comp passes the step register's clock, and at
-* the ground crossing o1 turns back before 10%; the edges are taken at the
-* input crossing, the second rise of comp, and at the step to the reference.
+* The mux steps as soon as comp passes the step register's clock, and o1
+* turns back before 10% of vdda at both crossings on the drawn comparator;
+* the edges are taken at the input crossing, the second rise of comp, and
+* at the step to the reference. o1 is timed from its rail to half vdda,
+* the output inverter's trip, and its lowest level is printed.
 meas tran t_ground when comp=$&half rise=1 from=$&t_release
 meas tran t_back   when comp=$&half fall=1 from=$&t_ground
 
 * input crossing: o1 falls, comp rises
 meas tran t_o1_start   when o1=$&high fall=1 from=$&t_back
-meas tran t_o1_end     when o1=$&low fall=1 from=$&t_back
+meas tran t_o1_end     when o1=$&half fall=1 from=$&t_back
 meas tran t_comp_start when comp=$&low rise=1 from=$&t_back
 meas tran t_comp_end   when comp=$&high rise=1 from=$&t_back
 
@@ -72,24 +74,26 @@ meas tran t_step         when v(xadc.vmux)=$&step_level rise=1 from=$&t_back
 meas tran t_comp_fall_90 when comp=$&high fall=1 from=$&t_comp_end
 meas tran t_comp_fall_50 when comp=$&half fall=1 from=$&t_comp_end
 meas tran t_comp_fall_10 when comp=$&low fall=1 from=$&t_comp_end
-meas tran t_o1_rise_10   when o1=$&low rise=1 from=$&t_o1_end
+meas tran t_o1_rise_50   when o1=$&half rise=1 from=$&t_o1_end
 meas tran t_o1_rise_90   when o1=$&high rise=1 from=$&t_o1_end
 
 * charge from the macro's vddd, from o1 leaving its rail to 50 ns after
 * comp is back low: the crossing, the step and the fall
 let charge_from = t_o1_start - 10e-9
 let charge_to   = t_comp_fall_10 + 50e-9
+meas tran o1_low min o1 from=$&t_o1_end to=$&t_o1_rise_50
 meas tran edge_charge integ current from=$&charge_from to=$&charge_to
 meas tran edge_peak   max current from=$&charge_from to=$&charge_to
 
 let o1_fall_ns     = (t_o1_end - t_o1_start) * 1e9
 let comp_rise_ns   = (t_comp_end - t_comp_start) * 1e9
-let o1_rise_ns     = (t_o1_rise_90 - t_o1_rise_10) * 1e9
+let o1_rise_ns     = (t_o1_rise_90 - t_o1_rise_50) * 1e9
 let comp_fall_ns   = (t_comp_fall_10 - t_comp_fall_90) * 1e9
 let fall_delay_ns  = (t_comp_fall_50 - t_step) * 1e9
 let edge_charge_pc = edge_charge * 1e12
 let edge_peak_ua   = edge_peak * 1e6
 echo "o1_fall_ns = $&o1_fall_ns"
+echo "o1_low_v = $&o1_low"
 echo "comp_rise_ns = $&comp_rise_ns"
 echo "o1_rise_ns = $&o1_rise_ns"
 echo "comp_fall_ns = $&comp_fall_ns"

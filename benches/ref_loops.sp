@@ -3,9 +3,9 @@ sopra_ref loop phase margins
 * ref_loops.sp  -  phase margin of each reference loop, Tian's method
 * ---------------------------------------------------------------------------
 
-* The opened copies are sopra_ref_core from the schematic, since the drawn
-* sopra_ref does not bring its loops out; xref is the cell as signed off.
-.include ../analog/sopra_ref.sp
+* Run by benches/ref_loops.py, which includes the extracted sopra_ref and
+* its four opened copies (sopra_ref_open_NET, the loop's two nets as the
+* last ports). xref is the cell as drawn, closed.
 
 * supply and static enable
 vdd  vdda 0 {vdd}
@@ -17,22 +17,22 @@ xref   vdda 0 en vref ibr ibc sopra_ref
 xlr    ibr ibr vdda vdda sg13_lv_pmos w=2u l=4u
 xlc    ibc ibc vdda vdda sg13_lv_pmos w=2u l=4u
 
-* Four copies of the reference, each with one loop opened by a probe:
-* vprobe in series from the driving node to the sensing node, iprobe into
-* the sensing node. Every other pair of ports is joined as in sopra_ref.
-xcore  vdda 0 en vref_c vref_c ibr_c ibc_c pgate_c pdiode_c rgate_c rgate_c step_c step_c sopra_ref_core
+* Four copies of the drawn reference, each with one loop opened by a
+* probe: vprobe in series from the driving node to the sensing node, iprobe
+* into the sensing node.
+xcore  vdda 0 en vref_c ibr_c ibc_c pgate_c pdiode_c sopra_ref_open_pgate
 vpc    pgate_c pdiode_c dc 0 ac 0
 ipc    0 pgate_c dc 0 ac 0
 
-xfirst vdda 0 en vref_f vref_f ibr_f ibc_f pgate_f pgate_f rgate_f rgate_f step_f ssense_f sopra_ref_core
+xfirst vdda 0 en vref_f ibr_f ibc_f step_f ssense_f sopra_ref_open_step
 vpf    ssense_f step_f dc 0 ac 0
 ipf    0 ssense_f dc 0 ac 0
 
-xsecond vdda 0 en vref_s vsense_s ibr_s ibc_s pgate_s pgate_s rgate_s rgate_s step_s step_s sopra_ref_core
+xsecond vdda 0 en vref_s ibr_s ibc_s vsense_s sopra_ref_open_vref
 vps    vsense_s vref_s dc 0 ac 0
 ips    0 vsense_s dc 0 ac 0
 
-xrgate vdda 0 en vref_r vref_r ibr_r ibc_r pgate_r pgate_r rgate_r rsense_r step_r step_r sopra_ref_core
+xrgate vdda 0 en vref_r ibr_r ibc_r rgate_r rsense_r sopra_ref_open_rgate
 vpr    rsense_r rgate_r dc 0 ac 0
 ipr    0 rsense_r dc 0 ac 0
 
@@ -56,7 +56,7 @@ xcw_r  mux_r 0 cparasitic c=5f
 vtail tail_source 0 0.75
 
 * live operating point, not the zero-current one
-.nodeset v(xref.pgate)=0.8 v(pgate_c)=0.8 v(pgate_f)=0.8 v(pgate_s)=0.8 v(pgate_r)=0.8
+.nodeset v(xref.pgate)=0.8 v(pgate_c)=0.8 v(xfirst.pgate)=0.8 v(xsecond.pgate)=0.8 v(xrgate.pgate)=0.8
 
 .control
 * operating point of the opened copies against the closed reference

@@ -375,7 +375,7 @@ Rows   Contents
 2      power-down pull-downs and the bias sinks' switches, gates towards the enable rows
 3, 4   bias sinks, the 1:8 pair of the current reference, its cascode and MR
 5      PTAT generator's NMOS mirror, bias cascodes, MB strings
-6      VBE/3 divider in three isolated p-wells, npn13G2
+6      VBE/3 divider in three isolated p-wells, npn13G2 in its own ptap ring
 7, 8   pgate mirror bank, PTAT generator's PMOS pair
 9      NMOS mirrors of the two PTAT followers
 10-12  PTAT pairs of the two followers side by side; vref and step capacitors beside them
@@ -383,11 +383,22 @@ Rows   Contents
 
 Routing channels run between the rows on Metal3. Sources and drains reach them upwards on
 Metal2 and gates downwards on Metal4. A net met in more than one channel rises on a Metal2
-trunk: the analog nets on the cell's left side and the enable and kick nets and vdda on its
-right. The enable and kick nets run in the channels of rows 0 to 2 only, so no track of theirs
-lies beside an analog track. vss tracks run beside every track of vref, step and vdiv, and vss
-trunks between their trunks. The ports are on Metal3 at the cell's edges: vref, ibias_ramp,
-ibias_comp and vss on the left, en and vdda on the right.
+trunk: the analog nets on the cell's left side, and the enable and kick nets, divider.top and
+vdda on its right. divider.top is the divider's supply, which en_b switches through xms in row
+0, so it is routed as an enable net. The enable and kick nets run in the channels of rows 0 to 2
+only. divider.top runs in the channel between rows 0 and 1 and, to reach the follower, in the
+one between rows 6 and 7 on its lowest track, under vdda; the follower's well is the one beside
+the npn, so that track crosses no vdiv stub. pgate, the one analog net in the channels of rows 0
+to 2, has a vss or vdda track on both sides there, and the kick device that drives it is at the
+end of its row. No analog track therefore lies beside an enable or kick track: the extraction
+gives at most 0.084 fF between an analog net and an enable net (section 9.3).
+
+vss tracks run beside every track of vref, step and vdiv, and vss trunks between their trunks.
+In the channels of the bias cascodes a vss track runs between the ramp's branch (ibias_ramp and
+its cascode's source casc1) and the comparator's (ibias_comp and casc2), and another between
+them and sgate, the sinks' gate; a vss trunk runs between the trunks of casc1 and casc2. The
+ports are on Metal3 at the cell's edges: vref, ibias_ramp, ibias_comp and vss on the left, en
+and vdda on the right.
 
 9.2 Matching
 ------------
@@ -410,28 +421,40 @@ generator pair xmd1:xmd2 (1:10)   one row, xmd1 in the middle
 bias sinks                        the reference stack xmn3 and xmn3b and its two copies on two rows,
                                   cross-coupled
 pgate mirror bank                 22 fingers of xmp1 to xmp5, the divider's xmp, xt1 and xt2 on two
-                                  rows, the second the first turned by 180 degrees
-divider xmf, xmu, xml             three isolated p-wells of one size at one pitch (xml's tied to vss);
-                                  xmu and xml have a dummy at each side, the follower's four fingers
-                                  fill its well
+                                  rows; the second holds the first's fingers in reverse order, each
+                                  drawn the same way up, so it is the first mirrored about the
+                                  bank's vertical centre line, not turned
+divider xmf, xmu, xml             three isolated p-wells of one size at one pitch, xml, xmu, then xmf
+                                  beside the npn (xml's tied to vss); xmu and xml have a dummy at
+                                  each side, the follower's four fingers fill its well
 ================================= ===================================================================
 
 The layout script prints the offset of each member's gate centroid from its group's, in x and
-y, and stops at 0.1 um. Every offset of every group is 0.000 um in both axes (``make layout``
-at commit 0c7f172). The cascodes xmc1 to xmc3 are single fingers in one row and share no
-centroid; their mismatch moves only the sinks' drain voltage.
+y. It stops at 0.1 um for every group but the divider's, and every offset of those nine groups
+is 0.000 um in both axes. The divider's three devices each have an isolated p-well of their own,
+on three body nets, so they share no centroid. Their group has its own allowance of 45 um, one
+well pitch: the script gives xml at -44.620 um and xmf at +44.620 um from the group's centroid
+in x, xmu at 0.000 um, and 0.000 um in y for all three, and stops where a pitch grows beyond the
+allowance. The cascodes xmc1 to xmc3 are single fingers in one row and share no centroid; their
+mismatch moves only the sinks' drain voltage. A dummy lies beside the drain of xmc1 and of xmc2,
+the two bias outputs, so neither faces the other's branch or the shared gates.
 
 9.3 Checks of the drawn cell
 ----------------------------
 
 Besides DRC and LVS (section 4), the drawn cell is measured by the project's own script,
-``scripts/layout_rules.py``: latch-up ties (LU.b), wide-metal spacing, wells whose net reaches
-no terminal (floating_wells), and, on the extraction, the largest coupling of vref, bgate,
-rgate or a PTAT gate to an enable or kick net (enable_coupling, at most 0.5 fF). Their rows are
-in section 4.
+``scripts/layout_rules.py``, on its GDS: latch-up ties (LU.b), wide-metal spacing, and wells
+whose net reaches no terminal (floating_wells). For LU.b, N+ on the substrate counts only
+contacted taps on the substrate, and N+ in an isolated p-well only the taps of its own well.
+On the extraction the script gives two coupling figures. enable_coupling is the largest
+coupling of one of eight analog nets, vref, bgate, rgate, pgate, vdiv, step and the two PTAT
+mirror gates, to an enable or kick net or to divider.top (at most 0.5 fF). bias_coupling is the
+largest coupling between the ramp's bias branch, ibias_ramp and casc1, and the comparator's,
+ibias_comp and casc2, or of either bias output to the sinks' gates sgate and cgate. The rows of
+the first four figures are in section 4.
 
-The former drawing had six faults that DRC and LVS do not see. The following table gives each,
-and what the redrawn cell gives, from the GDS of commit 0c7f172 and its extraction by
+The first drawing had six faults that DRC and LVS do not see. The following table gives each,
+and what the redrawn cell gave, from the GDS of commit 0c7f172 and its extraction by
 ``signoff extract``.
 
 ================================================ ===============================================
@@ -443,13 +466,37 @@ six mirror devices drawn at half the schematic's every finger checked against th
 finger width                                     the extraction gives 4 um fingers for xmm1 and
                                                  xmm2 and 2 um for xm1a to xm2b, as drawn in the
                                                  schematic
-matched groups with centroids apart by up to     every offset 0.000 um in x and y
-5.66 um
-vref, bgate, rgate and a PTAT mirror beside      largest coupling of a pair 0.024 fF
-enable and kick nets, up to 20.1 fF a pair
+matched groups with centroids apart by up to     every offset of the nine common-centroid
+5.66 um                                          groups 0.000 um in x and y; the divider's
+                                                 group was not reported
+vref, bgate, rgate and a PTAT mirror beside      largest coupling of a pair 0.024 fF, over seven
+enable and kick nets, up to 20.1 fF a pair       analog nets, without pgate or divider.top
 kick and enable gates in the analog rows' taps   own n-well and ptap ring, at the bottom
 and well
 bias outputs as stubs inside the cell            ibias_ramp and ibias_comp at the left edge
+================================================ ===============================================
+
+The redrawn cell had four further faults, found on its GDS and extraction at commit 492dcd4.
+The following table gives each, and what the present cell gives, from the GDS that
+``make build/layout/sopra_ref.gds`` builds, the script's printout on it, and its extraction by
+``signoff extract``.
+
+================================================ ===============================================
+Fault of the redrawn cell                        Present cell
+================================================ ===============================================
+npn13G2's collector 27.7 um from the nearest     a ptap ring to vss around the npn; LU.b 0 with
+contacted substrate tap; the script counted the  only substrate taps counted for N+ on the
+tap of xml's isolated p-well                     substrate
+divider.top, which en_b switches, up the         on a right-hand trunk and its channel's lowest
+analog trunks to row 6: 2.99 fF to pgate,        track, under vdda; enable_coupling 0.084 fF
+1.72 fF to iref.ngate, 1.65 fF to a PTAT         (pgate to en_b) with divider.top and pgate
+mirror gate, not counted by enable_coupling      counted
+pgate on the track beside kick.kick1 between     a vss track between, the kick device at its
+rows 1 and 2, 1.29 fF                            row's end; 0.061 fF
+bias outputs, casc2 and sgate on a 0.6 um        vss tracks between the two branches and beside
+pitch: ibias_comp to ibias_ramp 9.73 fF, to      sgate, a dummy beside each output's drain;
+sgate 7.95 fF, ibias_ramp to casc2 7.53 fF       bias_coupling 0.222 fF, ibias_comp to cgate,
+                                                 the gate of its own cascode
 ================================================ ===============================================
 
 The schematic and the extraction give the same reference, as the following table shows. The

@@ -513,3 +513,66 @@ exactly one more conversion; two and three edges in one conversion merging into 
 of one clock period at any phase; start held high, which gives one conversion; and the
 divider, the stamps and the still-high copy, which the change does not touch. The cases that
 the table names run in the controller's self-checking bench in Icarus and Verilator.
+
+9. Review of the drawn reference
+================================
+
+The drawn reference was measured from its GDS and its extraction at commit f753779: the
+distance of each N+ area to a contacted substrate tap, the coupling of each net that the enable
+switches, the coupling between the bias outputs, the capacitance that the extraction adds to
+the reference's loops, and the datasheet's statements against the GDS. The table lists what it
+found, with the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The npn13G2's collector lay 27.7 um from the nearest contacted substrate tap. The
+       project's LU.b script passed it, because it counted the tap of xml's isolated p-well,
+       which sits on nBuLay and does not reach the substrate.
+     - Misses the kit's latch-up rule on the real substrate
+     - A ptap ring to vss around the npn. For N+ on the substrate the script counts only taps
+       on the substrate, and for N+ in an isolated p-well only that well's taps.
+     - latchup_ties (layout_rules); the known-answer case of substrate N+ whose only tap in
+       reach is inside an isolated p-well, which must report one violation
+   * - 43
+     - divider.top, which the enable switches, ran 108 um up the analog trunks, 2.99 fF to
+       pgate, 1.72 fF to iref.ngate and 1.65 fF to a PTAT mirror gate, outside the coupling
+       check's enable class, which read 0.024 fF.
+     - Risk, and a figure that did not cover what it named
+     - Routed on a right-hand trunk with the enable nets, and counted among them; pgate
+       counted among the analog nets.
+     - enable_coupling (layout_coupling)
+   * - 44
+     - ibias_comp, ibias_ramp, iref.casc2 and iref.sgate ran on a 0.6 um pitch: ibias_comp to
+       ibias_ramp 9.73 fF, to sgate 7.95 fF, ibias_ramp to casc2 7.53 fF. The comparator's bias
+       kicks at each crossing while the ramp runs.
+     - Risk
+     - vss tracks and a vss trunk between the ramp's and the comparator's bias branches and
+       beside sgate; a dummy beside each output's drain.
+     - bias_coupling (layout_coupling), at most 0.5 fF
+   * - 45
+     - ref_loops opened schematic copies of the reference, while the extraction adds 53.4 fF
+       between the PTAT mirror gates, 44.1 fF from rgate to bgate and 40.8 fF from rgate to
+       pgate.
+     - Stability not shown on the built netlist
+     - Each loop is opened in a copy of the drawn cell's extraction: the devices on one side of
+       the break move to a net of their own, and every extracted capacitance stays in place.
+     - ref_loops (benches/ref_loops.py), four loops at the three corners, at least 45 degrees
+   * - 46
+     - The datasheet said that no analog track lies beside an enable or kick track (pgate ran
+       beside kick.kick1 for 8.4 um, 1.29 fF), that every matched group is at 0.000 um (the
+       divider's group, 44.6 um apart, was not reported), that the bank's second row is the
+       first turned by 180 degrees (it is mirrored), and gave a coupling figure that covered
+       seven nets.
+     - False record
+     - pgate shielded from the kick's tracks; the divider's group reported with an allowance
+       of one well pitch, 45 um; the text corrected to what the GDS shows.
+     - the layout script's centroid report; enable_coupling; the datasheet's section on the
+       reference's layout

@@ -771,3 +771,68 @@ to apply, and the faults check of the first clean-clone run ended in an error, w
 catch. The patch now grounds the gate in the schematic alone, and the layout follows it;
 ref_startup fails under it at typical with 28 us against 25 (signoff run of sopra.toml with
 only faults, on the redrawn cell).
+
+7. Repairs of the drawn reference
+=================================
+
+A reading of the drawn reference's script, GDS and extraction found a latch-up tie out of
+reach, couplings that the checks did not count, and statements of the datasheet that the GDS
+did not bear out. Figures are from ``make build/layout/sopra_ref.gds``, ``scripts/layout_rules.py``
+on that GDS and its extraction by ``signoff extract``; the former figures are from the GDS of
+commit f753779.
+
+7.1 npn13G2 without a substrate tie, passed by the own LU.b check
+-----------------------------------------------------------------
+The divider's row holds isolated p-wells and the npn13G2 and so gets no tap strip, and the npn
+PCell's own p+ ring has no contacts. The nearest contacted substrate tap was 27.7 um from the
+npn's collector. The own LU.b check counted any contacted pSD tap outside NWell, so the body tap
+of xml's isolated p-well, on nBuLay, passed the collector. The npn now has a ptap ring of its
+own, tied to vss through the channel above it. The check counts, for N+ on the substrate, only
+taps on the substrate, and for N+ in an isolated p-well only the taps of that well; a known-answer
+case of substrate N+ whose only tap in reach is in an isolated p-well gives one violation (none
+before). On the former GDS the check now reports the npn's collector; on the new one, none.
+
+7.2 Switched divider supply on the analog trunks
+------------------------------------------------
+divider.top, which en_b switches through xms in row 0, reached the follower in row 6 by a
+left-hand trunk beside the analog ones: 2.99 fF to pgate, 1.72 fF to iref.ngate and 1.65 fF to
+ptat.mirror1. The coupling check's enable class did not hold it, and read 0.024 fF. divider.top
+now rises on a right-hand trunk between en and vdda and takes the lowest track of the channel
+above row 6, under vdda, and the check counts it as an enable net.
+
+7.3 Switched supply's track across the vdiv stubs
+-------------------------------------------------
+With divider.top routed to the right, its track above row 6 ran from the follower's well, then
+the leftmost of the three, across the wells of xmu and xml, and crossed their vdiv stubs:
+0.75 fF from divider.top to vdiv, above the 0.5 fF of enable_coupling. The follower's well is
+now the one beside the npn (xml, xmu, xmf from the left), so the track crosses only the
+follower's and the npn's stubs; divider.top to vdiv is below 0.01 fF. The divider's group keeps
+one well pitch between members.
+
+7.4 Bias outputs on neighbouring tracks
+---------------------------------------
+ibias_comp, ibias_ramp, casc2 and sgate ran on neighbouring tracks at the 0.6 um pitch:
+ibias_comp to ibias_ramp 9.73 fF, to sgate 7.95 fF, ibias_ramp to casc2 7.53 fF, casc1 to casc2
+13.06 fF. vss tracks now run between the ramp's branch (ibias_ramp, casc1) and the comparator's
+(ibias_comp, casc2) and between them and sgate, and a vss trunk between the casc1 and casc2
+trunks. That left 0.54 fF from ibias_ramp to sgate, from xmc1's drain facing xmc3's source in
+row 5; a dummy now sits between them. The check prints bias_coupling_ff: 0.222 fF, ibias_comp to
+cgate, the gate of its own cascode (13.058 fF on the former GDS).
+
+7.5 pgate beside the kick's tracks
+-----------------------------------
+pgate ran on the track beside kick.kick1 in the channel between rows 1 and 2 (1.29 fF), and
+beside divider.top between rows 0 and 1, where the datasheet said that no analog track lies
+beside an enable track. A vss track now runs on each side of pgate where the kick's tracks are.
+The next pgate coupling, 0.308 fF to kick.kick2, came from xmka's drain facing xmkb's source in
+row 1; xmka is now at the row's end. pgate is counted among the analog nets of the coupling
+check, whose largest pair is 0.084 fF, pgate to en_b.
+
+7.6 Layout statements that the GDS did not bear out
+----------------------------------------------------
+The datasheet gave every matched group at 0.000 um while the divider's group, listed in its own
+table, was not reported (its members 44.6 um apart), and gave the pgate bank's second row as the
+first turned by 180 degrees, where it is the first mirrored: the order reversed, each finger the
+same way up. The layout script now reports the divider's group with an allowance of its own,
+45 um, one well pitch, and the datasheet's text gives the mirror and the nets that each coupling
+figure covers.

@@ -44,9 +44,9 @@ ROWS = [
     # 0: enable and kick PMOS
     ["core.xmip", "core.xmup", "kick.xmip", "kick.xmtp", "kick.xmsp", "kick.xmap", "kick.xmbp",
      "kick.xmfp", "divider.xms"],
-    # 1: enable and kick NMOS
+    # 1: enable and kick NMOS; xmka, whose drain is pgate, at the end
     ["core.xmin", "kick.xmin", "kick.xmtn", "kick.xmsn", "kick.xmsn2", "kick.xman", "kick.xmbn",
-     "kick.xmfn", "kick.xmka", "kick.xmkb", "kick.xmkc"],
+     "kick.xmfn", "kick.xmkb", "kick.xmkc", "kick.xmka"],
     # 2: pull-downs and sink switches, gates towards the enable rows
     ["iref.xmz1", "iref.xmz2", "ptat.xz1", "ptat.xz2", "iref.xmz3", "iref.xmz5", "iref.xmz4",
      "iref.xmz6", "iref.xms1", "iref.xms2"],
@@ -55,15 +55,18 @@ ROWS = [
      + framed(["iref.xmn2"] * 4 + ["iref.xmn1"] + ["iref.xmn2"] * 4, "iref.xmn2")),
     (framed(["iref.xmo2", "iref.xmn3", "iref.xmo1"], "iref.xmn3")
      + ["iref.xmn2c:2", "iref.xmra", "iref.xmrb"]),
-    # 5: generator mirror ABBA, cascodes, MB strings
+    # 5: generator mirror ABBA, cascodes, MB strings; each bias output's
+    # drain faces a dummy, not the other branch or the shared gates
     (framed(["iref.xmm1", "iref.xmm2", "iref.xmm2", "iref.xmm1"], "iref.xmm1")
-     + framed(["iref.xmc1", "iref.xmc3", "iref.xmc2"], "iref.xmc3")
+     + framed(["iref.xmc1", "dummy/iref.xmc3", "iref.xmc3", "iref.xmc2"], "iref.xmc3")
      + framed([f"iref.xmb{string}{unit}" for string in "1234" for unit in "1234"], "iref.xmb11")),
     # 6: VBE/3 divider in three isolated wells of one size at one pitch, npn;
-    # the follower's four fingers fill its well, xmu and xml get a dummy each side
-    ["isolbox/divider.xmfa:2+divider.xmfb:2",
+    # the follower's four fingers fill its well, xmu and xml get a dummy each
+    # side. The follower's well is next to the npn, so divider.top's track
+    # to its right-hand trunk crosses no vdiv stub.
+    ["isolbox/dummy/divider.xml+divider.xml+dummy/divider.xml",
      "isolbox/dummy/divider.xmu+divider.xmu+dummy/divider.xmu",
-     "isolbox/dummy/divider.xml+divider.xml+dummy/divider.xml",
+     "isolbox/divider.xmfa:2+divider.xmfb:2",
      "divider.xq"],
     # 7, 8: pgate mirror bank on two rows, point-symmetric; PTAT generator pair
     (framed(BANK, "iref.xmp1") + ["gap"]
@@ -99,31 +102,41 @@ GROUPS = [
     ("pgate bank", [[name] for name in sorted(set(BANK))]),
 ]
 CENTROID_LIMIT = 0.1
+# Each divider device has an isolated p-well of its own on its own body
+# net, three wells of one size side by side, so the group shares no
+# centroid: xmf and xml lie one well pitch either side of xmu. The
+# allowance is that pitch and stops a wider one.
+DIVIDER_GROUPS = [
+    ("divider", [["divider.xmfa", "divider.xmfb"], ["divider.xmu"], ["divider.xml"]]),
+]
+DIVIDER_LIMIT = 45.0
 
 # ---------------------------------------------------------------------------
 # Routes
 # ---------------------------------------------------------------------------
-# Channels as in drawing.py; "vss" beside vref and the PTAT gates is a
-# shield. The analog trunks rise on the left, the enable and kick nets and
-# vdda on the right.
+# Channels as in drawing.py; "vss" beside vref, the PTAT gates, pgate and
+# the bias outputs is a shield, one between the two outputs' branches. The
+# analog trunks rise on the left; the enable and kick nets, divider.top,
+# which en_b switches, and vdda on the right. divider.top has vdda above it
+# in channel 7.
 TRACKS = {
     0:  ["en_b", "kick.fire_b", "kick.armed", "kick.timer", "kick.en_b", "en"],
-    1:  ["vdda", "pgate", "divider.top", "en_b", "kick.fire", "kick.fire_b", "kick.armed",
+    1:  ["vdda", "pgate", "vss", "divider.top", "en_b", "kick.fire", "kick.fire_b", "kick.armed",
          "kick.timer", "kick.en_b", "en", "vss"],
-    2:  ["vss", "pgate", "kick.stack|kick.kick1", "kick.armed_stack|kick.kick2", "kick.en_b",
+    2:  ["vss", "pgate", "vss", "kick.stack|kick.kick1", "kick.armed_stack|kick.kick2", "kick.en_b",
          "kick.timer", "kick.armed", "kick.fire_b", "kick.fire", "en_b", "en"],
     3:  ["vss", "iref.sink1", "iref.sink2", "iref.cgate", "iref.pmirror", "iref.bgate", "rgate",
          "ptat.mirror1", "ptat.mirror2", "iref.sgate", "iref.ngate"],
     4:  ["vss", "iref.sink1", "iref.sink2", "iref.omid1", "iref.omid2", "iref.smid", "iref.rdrain",
          "iref.ncasc", "iref.ngate", "iref.sgate", "rgate"],
-    5:  ["vss", "iref.omid1", "iref.omid2", "iref.smid", "iref.casc1", "iref.casc2", "iref.sgate",
+    5:  ["vss", "iref.omid1", "iref.omid2", "iref.smid", "iref.casc1", "vss", "iref.casc2", "iref.sgate",
          "iref.ncasc", "iref.rdrain", "iref.rmid", "pgate", "iref.cgate", "iref.pmirror", "iref.bgate"],
-    6:  ["vss", "iref.casc1", "iref.casc2", "ibias_ramp", "ibias_comp", "iref.sgate", "iref.cgate",
-         "iref.pmirror", "rgate", "iref.bstring1a|iref.bstring2a|iref.bstring3a|iref.bstring4a",
+    6:  ["vss", "iref.casc1", "ibias_ramp", "vss", "ibias_comp", "iref.casc2", "vss", "iref.sgate",
+         "iref.cgate", "iref.pmirror", "rgate", "iref.bstring1a|iref.bstring2a|iref.bstring3a|iref.bstring4a",
          "iref.bstring1b|iref.bstring2b|iref.bstring3b|iref.bstring4b",
          "iref.bstring1c|iref.bstring2c|iref.bstring3c|iref.bstring4c", "iref.bgate", "divider.vbe",
          "divider.upper", "vss", "vdiv", "vss"],
-    7:  ["vdda", "divider.fmid", "divider.top", "divider.upper", "divider.vbe", "vss", "vdiv", "vss",
+    7:  ["divider.top", "vdda", "divider.fmid", "divider.upper", "divider.vbe", "vss", "vdiv", "vss",
          "pgate", "rgate", "iref.bgate"],
     8:  ["vdda", "ptat.tail1", "ptat.tail2", "iref.ptail", "divider.vbe", "iref.ngate", "iref.cgate",
          "iref.pmirror", "iref.bgate", "rgate", "pgate"],
@@ -135,12 +148,13 @@ TRACKS = {
     12: ["ptat.tail1", "ptat.tail2", "vss", "step", "vss", "vref", "vss", "vdiv", "vss"],
     13: ["ptat.tail1", "ptat.tail2", "ptat.mirror1", "ptat.mirror2", "vss", "step", "vss", "vref", "vss"],
 }
-LEFT = ["iref.sink1", "iref.sink2", "iref.omid1", "iref.omid2", "iref.smid", "iref.casc1", "iref.casc2",
+LEFT = ["iref.sink1", "iref.sink2", "iref.omid1", "iref.omid2", "iref.smid", "iref.casc1", "vss", "iref.casc2",
         "iref.rdrain", "iref.ncasc", "iref.sgate", "iref.cgate", "iref.pmirror", "iref.ngate",
-        "divider.upper", "divider.vbe", "divider.top", "iref.ptail", "ptat.tail1", "ptat.tail2",
+        "divider.upper", "divider.vbe", "iref.ptail", "ptat.tail1", "ptat.tail2",
         "ptat.mirror1", "ptat.mirror2", "pgate", "rgate", "iref.bgate", "vss", "vdiv", "vss", "step",
         "vss", "vref", "vss"]
-RIGHT = ["kick.fire", "kick.fire_b", "kick.armed", "kick.timer", "kick.en_b", "en_b", "en", "vdda"]
+RIGHT = ["kick.fire", "kick.fire_b", "kick.armed", "kick.timer", "kick.en_b", "en_b", "en", "divider.top",
+         "vdda"]
 EDGE_PORTS = {"vref": (13, "left"), "ibias_ramp": (6, "left"), "ibias_comp": (6, "left"),
               "vss": (7, "left"), "en": (0, "right"), "vdda": (1, "right")}
 
@@ -151,6 +165,7 @@ ISO_MARGIN    = 0.8      # device to the isolated well's inner edge
 ISO_GAP       = 2.6      # between the buried layers of two isolated wells
 RING_WIDTH    = 1.0      # ptap ring of the enable rows
 RING_GAP      = 1.5      # ring to the enable rows' wells
+NPN_RING_GAP  = 0.6      # npn's outline to its ptap ring
 
 
 def isolbox(cell, row, x, items, inner_width):
@@ -197,8 +212,23 @@ def npn(cell, x, name):
     collector, base, emitter = NPNS[name]
     pcell = layout.create_cell("npn13G2", "SG13_dev", {})
     frame = pcell.dbbox()
-    origin_x, origin_y = x - frame.left, -frame.bottom
+    inset = RING_WIDTH + NPN_RING_GAP
+    origin_x, origin_y = x + inset - frame.left, -frame.bottom
     place(cell, pcell, origin_x, origin_y)
+
+    # The PCell's own p+ ring has no contacts, and the nearest substrate tap
+    # is beyond LU.b's reach of its collector: a ptap ring to vss around it.
+    left, right = x, x + frame.width() + 2 * inset
+    bottom, top = -inset, frame.height() + inset
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + RING_WIDTH),
+                           (left, top - RING_WIDTH, right, top),
+                           (left, bottom + RING_WIDTH + 0.5, left + RING_WIDTH, top - RING_WIDTH - 0.5),
+                           (right - RING_WIDTH, bottom + RING_WIDTH + 0.5, right, top - RING_WIDTH - 0.5)):
+        place(cell, layout.create_cell("ptap1", "SG13_dev", {"w": um(x2 - x1), "l": um(y2 - y1)}), x1, y1)
+    for x1 in (left, right - RING_WIDTH):
+        box(cell, "Metal1", x1 + 0.2, bottom + 0.2, x1 + RING_WIDTH - 0.2, top - 0.2)
+    ring_x, ring_y = left + RING_WIDTH / 2, top - RING_WIDTH / 2
+    square(cell, "Via1", ring_x, ring_y, CUT)
     bars = sorted((item.moved(origin_x, origin_y) for item in boxes(pcell, "Metal1")),
                   key=lambda item: item.center().y)
     base_bar, collector_bar = bars[0], bars[-1]
@@ -213,8 +243,9 @@ def npn(cell, x, name):
     square(cell, "Via1", via_x, collector_bar.center().y, CUT)
     drawn_fingers[name] = 1
     pins = [(via_x, collector_bar.center().y, collector, "up"),
-            (plate.center().x, plate.top - LANDING, emitter, "up")]
-    return x + frame.width(), pins
+            (plate.center().x, plate.top - LANDING, emitter, "up"),
+            (ring_x, ring_y, "vss", "up")]
+    return right, pins
 
 
 def special(cell, index, x, item, row):
@@ -285,4 +316,5 @@ routes.draw_ports(PORTS)
 # Matching report
 # ---------------------------------------------------------------------------
 centroid_report(GROUPS, row_y, CENTROID_LIMIT)
+centroid_report(DIVIDER_GROUPS, row_y, DIVIDER_LIMIT)
 write(top, globals().get("out", "build/layout/sopra_ref.gds"))

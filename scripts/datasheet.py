@@ -13,25 +13,31 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 
 # netlist of each bench's figures
+MACRO = "extracted reference, comparator and ramp; schematic mux and step register"
 NETLIST = {
     "ref_startup":          "extracted",
     "ref_tempco":           "extracted",
     "ref_supply":           "extracted",
-    "ref_loops":            "schematic",
+    "ref_loops":            "extracted, loops opened",
     "ref_branches":         "schematic",
-    "ground_crossing":      "extracted reference, schematic cells",
-    "comp_delay":           "extracted reference, schematic cells",
-    "comp_edge":            "extracted reference, schematic cells",
-    "comp_noise":           "extracted reference, schematic cells",
-    "conversion":           "extracted reference, schematic cells",
-    "conversion_verilator": "extracted reference, schematic cells",
-    "power_down":           "extracted reference, schematic cells",
-    "model":                "model, parameters from the extracted reference and schematic cells",
+    "ground_crossing":      MACRO,
+    "comp_delay":           MACRO,
+    "comp_edge":            MACRO,
+    "comp_noise":           MACRO,
+    "conversion":           MACRO,
+    "conversion_verilator": MACRO,
+    "power_down":           MACRO,
+    "model":                "model, parameters from the extracted reference, comparator and ramp and the schematic mux",
     "controller":           "logic, model",
     "controller_flow":      "routed layout",
     "layout_rules":         "drawn layout",
     "layout_coupling":      "extracted layout",
+    "comp_offset":          "extracted",
+    "ramp_slope":           "extracted",
 }
+
+# configurations whose rows the tables give, after sopra.toml
+CELL_CONFIGURATIONS = ["sopra_ref", "sopra_comp", "sopra_ramp"]
 
 SECTIONS = [
     ("The reference is characterised by the following rows.",
@@ -44,7 +50,7 @@ SECTIONS = [
       "raw_error_90", "range_ends", "range_limits", "ramp_counts", "span_mismatch", "span_sigma",
       "ground_crossing",
       "ground_crossing_corners", "ground_crossing_mismatch", "comparator_offset",
-      "comparator_delay", "comparator_delay_change", "comp_o1_fall", "comp_rise", "comp_o1_rise",
+      "comparator_delay", "comparator_delay_change", "comp_o1_fall", "comp_o1_low", "comp_rise", "comp_o1_rise",
       "comp_fall", "comp_step_fall", "comp_edge_charge", "comp_edge_peak", "comparator_noise",
       "code_noise_90",
       "verilator_conversion"]),
@@ -54,7 +60,9 @@ SECTIONS = [
      ["model_agreement", "stamp_n0", "stamp_n1", "stamp_n2", "model_span", "model_inl"]),
     ("The controller and the drawn layout are checked by the following rows.",
      ["controller_bench", "controller_reset", "flow_slack", "flow_violations", "latchup_ties",
-      "wide_metal_spacing", "floating_wells", "enable_coupling"]),
+      "wide_metal_spacing", "floating_wells", "enable_coupling", "bias_coupling"]),
+    ("The drawn comparator and ramp are held alone on their extractions by the following rows.",
+     ["comparator_built_in_offset", "ramp_slope_extracted"]),
 ]
 
 
@@ -312,17 +320,17 @@ def main():
         raise DatasheetError("usage: datasheet.py RUN_FOLDER RUN_NAME")
     run = Path(sys.argv[1])
     sopra_values = read_values(run / "sopra" / "spec" / "values.csv")
-    reference_values = read_values(run / "sopra_ref" / "spec" / "values.csv")
     rows = read_rows(ROOT / "signoff" / "sopra.toml")
     configurations = {name: "signoff/sopra.toml" for name in rows}
-    reference_rows = read_rows(ROOT / "signoff" / "sopra_ref.toml")
-    for name in reference_rows:
-        configurations.setdefault(name, "signoff/sopra_ref.toml")
-    rows.update(reference_rows)
     values = dict(sopra_values)
-    values.update(reference_values)
     verdicts = read_verdicts(run / "sopra" / "report.json")
-    verdicts.update(read_verdicts(run / "sopra_ref" / "report.json"))
+    for cell in CELL_CONFIGURATIONS:
+        cell_rows = read_rows(ROOT / "signoff" / f"{cell}.toml")
+        for name in cell_rows:
+            configurations.setdefault(name, f"signoff/{cell}.toml")
+        rows.update(cell_rows)
+        values.update(read_values(run / cell / "spec" / "values.csv"))
+        verdicts.update(read_verdicts(run / cell / "report.json"))
 
     lines = [
         "..",

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# layout_rules.py  -  latch-up, wide metal, floating wells, enable coupling
+# layout_rules.py  -  latch-up, wide metal, floating wells, coupling
 # ---------------------------------------------------------------------------
 import math
 import os
@@ -26,12 +26,18 @@ VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
 LABELS = [((8, 0), (8, 25), (8, 2)), ((10, 0), (10, 25), (10, 2)), ((30, 0), (30, 25), (30, 2))]
 
 # nets of this core
-ANALOG_NETS = ["vref", "xcore_xiref_bgate", "rgate", "xcore_vdiv", "step",
+ANALOG_NETS = ["vref", "xcore_xiref_bgate", "rgate", "pgate", "xcore_vdiv", "step",
                "xcore_xptat_mirror1", "xcore_xptat_mirror2"]
+# enable and kick nets, and the divider's supply that en_b switches
 ENABLE_NETS = ["en", "xcore_en_b", "xcore_xkick_en_b", "xcore_xkick_timer",
                "xcore_xkick_armed", "xcore_xkick_armed_stack", "xcore_xkick_fire",
                "xcore_xkick_fire_b", "xcore_xkick_stack", "xcore_xkick_kick1",
-               "xcore_xkick_kick2"]
+               "xcore_xkick_kick2", "xcore_xdivider_top"]
+# Bias outputs, each with its cascode's source; the sinks' shared gates.
+# Counted: a net of one branch with one of the other, and an output with a
+# shared gate.
+BIAS_BRANCHES = [["ibias_ramp", "xcore_xiref_casc1"], ["ibias_comp", "xcore_xiref_casc2"]]
+BIAS_GATES = ["xcore_xiref_sgate", "xcore_xiref_cgate"]
 # coupling limits, fF
 COUPLING_SHOWN = 0.1
 COUPLING_COUNTED = 0.5
@@ -111,15 +117,21 @@ def latchup_markers(layout, top):
     dbu = layout.dbu
     activ = shapes(layout, top, ACTIV)
     pwell = (db.Region(top.bbox()) - shapes(layout, top, PWELL_BLOCK)) - shapes(layout, top, NWELL)
-    # As in the deck, the channel under GatPoly stays part of N+, and an isolated
-    # p-well (nBuLay inside an NWell ring) is PWell like any other: its N+ is
-    # checked and a tap on either side of the ring counts as its tie.
+    # As in the deck, the channel under GatPoly stays part of N+.
     nplus = (activ - (shapes(layout, top, PSD) + shapes(layout, top, NSD_BLOCK))) & pwell
     # The deck counts any pSD tap; the project asks for a contacted one.
     taps = (activ & shapes(layout, top, PSD) & pwell).interacting(shapes(layout, top, CONT))
-    reach = taps.minkowski_sum(circle(LU_B_REACH / dbu)).merged()
+    reach = circle(LU_B_REACH / dbu)
+    # An isolated p-well (nBuLay inside an NWell ring) is cut off from the
+    # substrate: N+ on the substrate counts only substrate taps, and N+ in an
+    # isolated p-well only the taps of that well.
+    buried = shapes(layout, top, NBULAY)
+    markers = (nplus - buried) - (taps - buried).minkowski_sum(reach).merged()
+    for well in (pwell & buried).each():
+        inside = db.Region(well)
+        markers += (nplus & inside) - (taps & inside).minkowski_sum(reach).merged()
     # The deck flags only N+ shapes with no tie in reach at all; every part is checked here.
-    return nplus - reach
+    return markers.merged()
 
 
 def wide_markers(layout, top, layer, width, space, run):
@@ -282,20 +294,36 @@ def read_netlist(path):
     return nodes, couplings
 
 
-def enable_couplings(path):
+def class_pairs(couplings, counted):
+    # (fF, first, second) of each counted pair, largest first
+    pairs = []
+    for (first, second), femtofarads in couplings.items():
+        if counted(first, second):
+            pairs.append((round(femtofarads, 6), first, second))
+        elif counted(second, first):
+            pairs.append((round(femtofarads, 6), second, first))
+    return sorted(pairs, key=lambda item: (-item[0], item[1], item[2]))
+
+
+def netlist_couplings(path):
     nodes, couplings = read_netlist(path)
-    missing = [net for net in ANALOG_NETS + ENABLE_NETS if net not in nodes]
+    bias_nets = [net for branch in BIAS_BRANCHES for net in branch] + BIAS_GATES
+    missing = [net for net in ANALOG_NETS + ENABLE_NETS + bias_nets if net not in nodes]
     if missing:
         fail(f"{path}: listed nets not in the netlist: {', '.join(missing)}")
     analog = set(ANALOG_NETS)
     enable = set(ENABLE_NETS)
-    pairs = []
-    for (first, second), femtofarads in couplings.items():
-        if first in analog and second in enable:
-            pairs.append((round(femtofarads, 6), first, second))
-        elif second in analog and first in enable:
-            pairs.append((round(femtofarads, 6), second, first))
-    return sorted(pairs, key=lambda item: (-item[0], item[1], item[2]))
+    enable_pairs = class_pairs(couplings, lambda first, second: first in analog and second in enable)
+
+    branch = {net: number for number, nets in enumerate(BIAS_BRANCHES) for net in nets}
+    outputs = {nets[0] for nets in BIAS_BRANCHES}
+
+    def bias_pair(first, second):
+        if first in branch and second in branch:
+            return branch[first] < branch[second]
+        return first in outputs and second in BIAS_GATES
+
+    return enable_pairs, class_pairs(couplings, bias_pair)
 
 
 def location(box, dbu):
@@ -320,7 +348,7 @@ def arguments():
 def main():
     gds, top_name, netlist = arguments()
     # all checks run before any output, so a failure prints no figures
-    couplings = enable_couplings(netlist) if netlist else None
+    couplings, bias = netlist_couplings(netlist) if netlist else (None, None)
     layout, top = load_top(gds, top_name)
     dbu = layout.dbu
     findings = []
@@ -362,6 +390,11 @@ def main():
         largest = couplings[0][0] if couplings else 0.0
         print(f"enable_coupling_ff = {largest:.3f}")
         print(f"enable_coupling_pairs = {sum(1 for pair in couplings if pair[0] > COUPLING_COUNTED)}")
+        # the largest bias pair always, the others above the shown limit
+        for number, (femtofarads, first, second) in enumerate(bias):
+            if number == 0 or femtofarads > COUPLING_SHOWN:
+                print(f"{'bias':7s} {first:24s} {second:24s} {femtofarads:8.3f} fF")
+        print(f"bias_coupling_ff = {bias[0][0] if bias else 0.0:.3f}")
 
 
 if __name__ == "__main__":

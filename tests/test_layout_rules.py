@@ -30,7 +30,9 @@ TOPMETAL2 = (134, 0)
 
 # nets the script lists
 sys.path.insert(0, os.path.dirname(SCRIPT))
-from layout_rules import ANALOG_NETS, ENABLE_NETS  # noqa: E402
+from layout_rules import ANALOG_NETS, BIAS_BRANCHES, BIAS_GATES, ENABLE_NETS  # noqa: E402
+
+BIAS_NETS = [net for branch in BIAS_BRANCHES for net in branch] + BIAS_GATES
 
 
 # layout builders
@@ -102,7 +104,7 @@ def line_pair(layer, width, space, run, neighbour=0.5, x=0.0, y=0.0):
 
 
 def write_netlist(name, lines, nets=None):
-    nets = ANALOG_NETS + ENABLE_NETS + ["vss"] if nets is None else nets
+    nets = ANALOG_NETS + ENABLE_NETS + BIAS_NETS + ["vss"] if nets is None else nets
     os.makedirs(CASES, exist_ok=True)
     path = os.path.join(CASES, name + ".spice")
     with open(path, "w") as stream:
@@ -138,12 +140,15 @@ def coupling_layout():
     return write_case("coupling_layout", line_pair(METAL1, 0.31, 0.23, 1.2, 0.2))
 
 
-def expect_coupling(netlist, largest, pairs, table=None):
+def expect_coupling(netlist, largest, pairs, table=None, bias=0.0, bias_table=None):
     code, figures, output = run(coupling_layout(), "--netlist", netlist)
     wanted = {"lu_b_violations": 0, "wide_metal_violations": 0, "floating_wells": 0,
-              "enable_coupling_ff": largest, "enable_coupling_pairs": pairs}
+              "enable_coupling_ff": largest, "enable_coupling_pairs": pairs,
+              "bias_coupling_ff": bias}
     shown = [line.split() for line in output.splitlines() if line.startswith("couple ")]
-    if code != 0 or figures != wanted or (table is not None and shown != table):
+    bias_shown = [line.split() for line in output.splitlines() if line.startswith("bias ")]
+    if (code != 0 or figures != wanted or (table is not None and shown != table)
+            or (bias_table is not None and bias_shown != bias_table)):
         raise AssertionError(f"exit {code}, got {figures}, wanted {wanted}\n{output}")
 
 
@@ -251,6 +256,24 @@ def test_lu_b_isolated_pwell_passes():
     expect(write_case("lu_b_isolated", boxes), 0, 0, 2, [RING, PWELL])
 
 
+def test_lu_b_substrate_nplus_beside_isolated_tap_fails():
+    # N+ on the substrate 3 um right of the ring; its only tap in reach is
+    # the isolated p-well's, cut off from the substrate by nBuLay
+    boxes = isolated_well() + nmos(17, 0)
+    expect(write_case("lu_b_substrate_isolated_tap", boxes), 1, 0, 2, [RING, PWELL])
+
+
+def test_lu_b_substrate_nplus_beside_substrate_tap_passes():
+    boxes = isolated_well() + nmos(17, 0) + tap(22, 0)
+    expect(write_case("lu_b_substrate_tap", boxes), 0, 0, 2, [RING, PWELL])
+
+
+def test_lu_b_isolated_nplus_beside_substrate_tap_fails():
+    # the NMOS inside the ring with no tap of its own well
+    boxes = [box for box in isolated_well() if box not in tap(0, 0)] + tap(16, 0)
+    expect(write_case("lu_b_isolated_substrate_tap", boxes), 1, 0, 2, [RING, PWELL])
+
+
 # floating wells
 def ring_to_pmos(via_x):
     # ring via at via_x, Metal2 to the PMOS source
@@ -325,6 +348,16 @@ def test_coupling_within_class_or_to_vss_ignored():
     expect_coupling(netlist, 0.0, 0, [])
 
 
+def test_coupling_divider_top_counted():
+    netlist = write_netlist("coupling_divider_top", [
+        "Cw0 pgate xcore_xdivider_top 2.99e-15",
+        "Cw1 xcore_xdivider_top xcore_xptat_mirror1 1.65e-15",
+        "Cw2 xcore_xdivider_top xcore_en_b 3.18e-15"])
+    table = [["couple", "pgate", "xcore_xdivider_top", "2.990", "fF"],
+             ["couple", "xcore_xptat_mirror1", "xcore_xdivider_top", "1.650", "fF"]]
+    expect_coupling(netlist, 2.99, 2, table)
+
+
 def test_coupling_missing_net_fails():
     nets = [net for net in ANALOG_NETS + ENABLE_NETS if net != "xcore_xkick_kick2"]
     netlist = write_netlist("coupling_missing_net", ["Cw0 vref en 3e-16"], nets)
@@ -338,6 +371,40 @@ def test_coupling_unparsed_line_fails():
 
 def test_coupling_short_line_fails():
     netlist = write_netlist("coupling_short", ["Cw0 vref en"])
+    expect_error(coupling_layout(), "--netlist", netlist)
+
+
+# bias coupling
+def test_bias_pairs_across_branches_and_to_gates():
+    netlist = write_netlist("coupling_bias_pairs", [
+        "Cb0 ibias_comp ibias_ramp 6e-15", "Cb1 ibias_ramp ibias_comp 3.73e-15",
+        "Cb2 ibias_comp xcore_xiref_sgate 7.95e-15", "Cb3 xcore_xiref_casc2 ibias_ramp 7.53e-15",
+        "Cb4 xcore_xiref_casc1 xcore_xiref_casc2 5e-17"])
+    table = [["bias", "ibias_ramp", "ibias_comp", "9.730", "fF"],
+             ["bias", "ibias_comp", "xcore_xiref_sgate", "7.950", "fF"],
+             ["bias", "ibias_ramp", "xcore_xiref_casc2", "7.530", "fF"]]
+    expect_coupling(netlist, 0.0, 0, [], 9.73, table)
+
+
+def test_bias_largest_pair_printed_below_shown_limit():
+    netlist = write_netlist("coupling_bias_small",
+                            ["Cb0 xcore_xiref_casc1 xcore_xiref_casc2 5e-17"])
+    table = [["bias", "xcore_xiref_casc1", "xcore_xiref_casc2", "0.050", "fF"]]
+    expect_coupling(netlist, 0.0, 0, [], 0.05, table)
+
+
+def test_bias_within_branch_or_cascode_to_gate_ignored():
+    netlist = write_netlist("coupling_bias_same_branch", [
+        "Cb0 ibias_ramp xcore_xiref_casc1 5e-15", "Cb1 ibias_comp xcore_xiref_casc2 5e-15",
+        "Cb2 xcore_xiref_sgate xcore_xiref_cgate 5e-15",
+        "Cb3 xcore_xiref_casc2 xcore_xiref_sgate 5e-15",
+        "Cb4 ibias_comp vss 5e-15", "Cb5 ibias_ramp vref 5e-15"])
+    expect_coupling(netlist, 0.0, 0, [], 0.0, [])
+
+
+def test_bias_missing_net_fails():
+    nets = ANALOG_NETS + ENABLE_NETS + [net for net in BIAS_NETS if net != "xcore_xiref_cgate"]
+    netlist = write_netlist("coupling_bias_missing_net", ["Cb0 ibias_comp ibias_ramp 3e-16"], nets)
     expect_error(coupling_layout(), "--netlist", netlist)
 
 

@@ -50,7 +50,8 @@ SECTIONS = [
       "raw_error_90", "range_ends", "range_limits", "ramp_counts", "span_mismatch", "span_sigma",
       "ground_crossing",
       "ground_crossing_corners", "ground_crossing_mismatch", "comparator_offset",
-      "comparator_delay", "comparator_delay_change", "comp_o1_fall", "comp_o1_low", "comp_rise", "comp_o1_rise",
+      "comparator_delay", "comparator_delay_change", "comp_o1_fall", "comp_o1_low", "comp_rise",
+      "comp_o1_rise",
       "comp_fall", "comp_step_fall", "comp_edge_charge", "comp_edge_peak", "comparator_noise",
       "code_noise_90",
       "verilator_conversion"]),
@@ -61,8 +62,10 @@ SECTIONS = [
     ("The controller and the drawn layout are checked by the following rows.",
      ["controller_bench", "controller_reset", "flow_slack", "flow_violations", "latchup_ties",
       "wide_metal_spacing", "floating_wells", "enable_coupling", "bias_coupling"]),
-    ("The drawn comparator and ramp are held alone on their extractions by the following rows.",
-     ["comparator_built_in_offset", "ramp_slope_extracted"]),
+    ("The drawn comparator and ramp are checked alone by the following rows.",
+     ["comparator_built_in_offset", "comp_latchup_ties", "comp_wide_metal_spacing",
+      "comp_floating_wells", "ramp_slope_extracted", "ramp_latchup_ties", "ramp_wide_metal_spacing",
+      "ramp_floating_wells"]),
 ]
 
 

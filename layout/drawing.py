@@ -169,7 +169,9 @@ def fail(message):
 # Each item draws into its row's cell from a left edge x, with every Activ
 # bottom on y = 0, and returns its right edge and its pins. A pin (x, y, net,
 # side) is a via landing: "up" on Metal2 towards the channel above, "down" on
-# Metal4 towards the channel below.
+# Metal4 towards the channel below. A flipped item ("flipped/name", drawn
+# mirrored top to bottom) has the sides "flipped down", Metal2 towards the
+# channel below, and "flipped up", Metal4 towards the channel above.
 drawn_fingers = {}       # device: fingers drawn
 finger_gates = []        # (row, device, x, y) of each drawn gate
 
@@ -253,7 +255,8 @@ def mos(cell, row, x, name, fingers, tie=None):
 
 
 def item_device(item):
-    return item.removeprefix("isolbox/").removeprefix("dummy/").partition(":")[0].partition("+")[0]
+    return (item.removeprefix("isolbox/").removeprefix("flipped/").removeprefix("dummy/")
+            .partition(":")[0].partition("+")[0])
 
 
 def item_width(item):
@@ -262,7 +265,23 @@ def item_width(item):
     return extent(mos_cell(kind, w / ng, length, int(count or 1)), "Activ").width()
 
 
+def flipped(cell, row, x, item):
+    # the item in a cell of its own, mirrored about its Activ's middle
+    inner = layout.create_cell(f"{NAME[0]}_flipped")
+    first = len(finger_gates)
+    right, pins = draw_item(inner, row, 0.0, item)
+    height = extent(inner, "Activ").top
+    cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DTrans(pya.DTrans.M0, x, height)))
+    for index in range(first, len(finger_gates)):
+        gate_row, name, gate_x, gate_y = finger_gates[index]
+        finger_gates[index] = (gate_row, name, x + gate_x, height - gate_y)
+    sides = {"up": "flipped down", "down": "flipped up"}
+    return x + right, [(x + pin_x, height - pin_y, net, sides[side]) for pin_x, pin_y, net, side in pins]
+
+
 def draw_item(cell, row, x, item, body=None):
+    if item.startswith("flipped/"):
+        return flipped(cell, row, x, item.removeprefix("flipped/"))
     if item.startswith("dummy/"):
         name = item.removeprefix("dummy/")
         return mos(cell, row, x, name, 1, tie=body or DEVICES[name][7])
@@ -383,22 +402,23 @@ def check_fingers():
 # through Metal2. A script's TRACKS lists each channel's tracks from the
 # bottom up, one net a level or "a|b" side by side; "vss" is a shield beside
 # its neighbours. Nets met in more than one channel rise on Metal2 trunks,
-# the script's LEFT and RIGHT lists, each from the core outwards. A port's
-# track runs out to the cell's edge on its side (EDGE_PORTS).
+# the script's LEFT and RIGHT lists, each from the core outwards, or on
+# trunks at a given x inside the cell (inner, {net: [x]}). A port's track
+# runs out to the cell's edge on its side (EDGE_PORTS).
 def level_nets(entry):
     return [net for net in entry.split("|") if net]
 
 
 class Channels:
     def __init__(self, top, rows, tracks, left, right, edge_ports, left_edge=None, right_edge=None,
-                 beside=None):
+                 beside=None, inner=None):
         # rows: [(row cell, pins)]; beside: {row: cell} of capacitors beside a row
         self.top, self.rows, self.tracks, self.edge_ports = top, rows, tracks, edge_ports
         self.beside = beside or {}
         self.channels = [[] for _ in range(len(rows) + 1)]
         for index, (cell, pins) in enumerate(rows):
             for pin in pins:
-                self.channels[index if pin[3] == "down" else index + 1].append((index, pin))
+                self.channels[index if pin[3] in ("down", "flipped down") else index + 1].append((index, pin))
         edges = [cell.dbbox() for cell, _ in rows] + [cell.dbbox() for cell in self.beside.values()]
         low = min([item.left for item in edges] + ([left_edge] if left_edge is not None else []))
         high = max([item.right for item in edges] + ([right_edge] if right_edge is not None else []))
@@ -409,6 +429,8 @@ class Channels:
             self.trunk_x.setdefault(net, []).append(high + TRUNK_MARGIN + number * TRUNK_PITCH)
         self.cell_left = low - TRUNK_MARGIN - max(len(left) - 1, 0) * TRUNK_PITCH - EDGE_MARGIN
         self.cell_right = high + TRUNK_MARGIN + max(len(right) - 1, 0) * TRUNK_PITCH + EDGE_MARGIN
+        for net, places in (inner or {}).items():
+            self.trunk_x.setdefault(net, []).extend(places)
         self.check_tables()
 
     def check_tables(self):
@@ -497,6 +519,12 @@ class Channels:
                 if side == "up":
                     box(top, "Metal2", x - STUB_WIDTH / 2, y_pin - LANDING, x + STUB_WIDTH / 2, y_track + LANDING)
                     square(top, "Via2", x, y_track, CUT)
+                elif side == "flipped down":
+                    box(top, "Metal2", x - STUB_WIDTH / 2, y_track - LANDING, x + STUB_WIDTH / 2, y_pin + LANDING)
+                    square(top, "Via2", x, y_track, CUT)
+                elif side == "flipped up":
+                    box(top, "Metal4", x - 0.15, y_pin - LANDING, x + 0.15, y_track + LANDING)
+                    square(top, "Via3", x, y_track, CUT)
                 else:
                     box(top, "Metal4", x - 0.15, y_track - LANDING, x + 0.15, y_pin + LANDING)
                     square(top, "Via3", x, y_track, CUT)

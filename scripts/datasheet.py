@@ -31,6 +31,8 @@ NETLIST = {
     "controller":           "logic, model",
     "controller_flow":      "routed layout",
     "layout_rules":         "drawn layout",
+    "layout_rules_comp":    "drawn layout",
+    "layout_rules_ramp":    "drawn layout",
     "layout_coupling":      "extracted layout",
     "comp_offset":          "extracted",
     "ramp_slope":           "extracted",

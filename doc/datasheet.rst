@@ -283,7 +283,7 @@ alone. After reset the off time of 32 clocks runs before the first conversion be
 
 While ``en_in`` is low the analog supply draws only leakage, and the macro's logic on ``vddd``
 stays powered. The sleep current of the two together is the sleep_current row of section 4,
-which is not met (section 10).
+which is not met (section 12).
 
 6. Curves
 =========
@@ -524,7 +524,172 @@ In the same runs, and in those at slow_cold and fast_hot, the temperature coeffi
 34.43 and 54.20 ppm/C on the schematic and 30.16, 34.46 and 54.32 ppm/C on the extraction
 (typical, slow_cold, fast_hot). Row tc_ref_extracted in section 4 gives the clean-clone run's.
 
-10. Figures not met
+10. Layout of the comparator
+============================
+
+``layout/sopra_comp.py`` draws the comparator in KLayout from the kit's PCells, with the
+drawing helpers that it shares with the reference's script (``layout/drawing.py``). It reads
+every device's width, length and finger count from ``analog/sopra_comp.sp``, and stops where a
+drawn finger or a device's finger count differs from the schematic. The cell is 49.8 um by
+83.3 um (4,145 um2), as signoff measures it.
+
+10.1 Floorplan
+--------------
+
+The rows are listed from the bottom of the cell up in the following table. A device marked
+flipped is drawn mirrored top to bottom, so that its source and drain reach the channel below
+its row and its gate the channel above.
+
+====== ==================================================================================
+Rows   Contents
+====== ==================================================================================
+0      delay capacitor xcdly
+1, 2   enable and delay devices and the bias switch xmsw, NMOS then PMOS
+3      tail and bias mirror xmtail:xmbias
+4      input pair xminp:xminn in an n-well tied to tail, moved sideways so that the drain
+       of xminn lies under the load's first xmld2 drain
+5      NMOS load mirror xmld1:xmld2
+6      d2 clamp xmpd2 (flipped), second stage xmcs and xmcsen, output NMOS xminvn (flipped)
+7      o1 clamp xmpo and current source xmsrc (both flipped), output PMOS xminvp
+====== ==================================================================================
+
+The second stage sits over the middle of the load. d1 and d2 each rise from the channel under
+the load to the one above it on a trunk inside the cell, over the load's first drain of the
+net; the drains of xminn and xmpd2 lie on d2's trunk. Every pin of o1 ends in the channel
+between rows 6 and 7, so o1 needs no trunk, and out rises on a trunk just right of the second
+stage. inp and inn run in the channel below the pair alone, between vss shields, and leave the
+cell on the right; o1 and out run two rows above them. The enable nets run in the channels of
+rows 0 to 3, and reach the second stage's gates on tracks of their own: en on the top level
+of the channel above the load, beside out; en_b on the lowest level of o1's channel, with a
+vss track between it and cs_s; and en_d in the top channel, beside out. vss, en and vdda are on Metal3 at the left
+edge, and out, inp, inn and ibias_comp at the right.
+
+The comparator's delay rests on the wiring of its high-impedance nodes, which the following
+table gives for the first floorplan that passed DRC and LVS and for the present one, summed
+over every capacitance of the net in ``signoff extract signoff/sopra_comp.toml sopra_comp``.
+The schematic had assumed about 2 fF on each (SOPRA design failures, section 8.1).
+
+=========== ======================= ==============
+Net         Earlier floorplan (fF)  Present (fF)
+=========== ======================= ==============
+d1          17.0                    11.9
+d2          13.9                    5.8
+o1          12.6                    3.8
+out         8.5                     4.3
+=========== ======================= ==============
+
+10.2 Matching
+-------------
+
+Each matched group is drawn in unit fingers in one row, with a dummy finger at each end tied
+off to its body, as the following table gives.
+
+=========================== ============================================================
+Group                       Arrangement
+=========================== ============================================================
+input pair xminp:xminn, 2:1 3 um by 3 um fingers, A B A
+load mirror xmld1:xmld2     1 um by 4 um fingers, A B B A
+tail mirror xmtail:xmbias   1 um by 4 um fingers, T B T B T
+=========================== ============================================================
+
+The layout script prints the offset of each member's gate centroid from its group's and stops
+at 0.1 um. Every offset is 0.000 um in x and y (``make build/layout/sopra_comp.gds``).
+
+10.3 Checks of the drawn cell
+-----------------------------
+
+``signoff/sopra_comp.toml`` holds the drawn cell to zero DRC errors, an LVS match and one row
+on the comparator alone: its built-in offset at ground on the extraction (bench
+``comp_offset``), between 15 and 50 mV. The bench biases the comparator with an ideal sink of
+321.5 nA, the reference's comparator branch at the typical corner, ties inn to ground and
+sweeps inp at 0.25 mV/us. The lower limit is six times the offset's mismatch sigma of about
+2.5 mV, so the output is low at the ramp's release. At the upper limit the slowest ramp still
+reaches the reference inside the controller's 1,400 half periods and the 120 us from enable to
+code. ``signoff/sopra.toml`` checks the cell's GDS with the project's own rules (rows
+comp_latchup_ties, comp_wide_metal_spacing and comp_floating_wells). The extraction holds no
+capacitance between inp or inn and o1, out or an enable net. Section 4 gives the rows.
+
+The comparator in the macro, on the extracted reference, comparator and ramp, gives the delay
+and the code error next to the range ends in the following table, from ``signoff sim`` of the
+comp_delay and conversion benches of ``signoff/sopra.toml`` at commit 964090b. The delay runs
+from the ramp passing the built-in offset to the output's half swing.
+
+============ ================ =================== ================ ================
+Corner       Delay at ground  Change of the delay Error at 0.8%    Error at 99%
+             (ns)             to the reference    (LSB)            (LSB)
+                              (ns)
+============ ================ =================== ================ ================
+typical      112.7            24.8                -0.048           0.56
+slow_cold    97.0             20.3                -0.048           0.56
+fast_hot     129.3            19.7                -0.048           -0.44
+============ ================ =================== ================ ================
+
+The drawn comparator is shown below, with the delay capacitor at the bottom and the second
+stage at the top. It is made by ``make plots`` with ``scripts/plot_layout.py``.
+
+.. image:: sopra_comp_layout.png
+
+11. Layout of the ramp
+======================
+
+``layout/sopra_ramp.py`` draws the ramp with the same helpers. It reads every device's width,
+length and finger count and the capacitor's size from ``analog/sopra_ramp.sp``. The cell is
+176.3 um by 67.7 um (11,931 um2), as signoff measures it, with the mirror folded into an array
+of three rows and the capacitor beside it.
+
+11.1 Floorplan
+--------------
+
+The rows are listed from the bottom of the cell up in the following table.
+
+====== ==================================================================================
+Rows   Contents
+====== ==================================================================================
+0      reset switch xmrst, under the top plate's tab of the capacitor
+1      cascodes xmoutc and xminc (four 10 um fingers)
+2 to 4 17:2 mirror xmin:xmout, three rows of seven places, a dummy at each row's end
+5, 6   bias switch xmsw, power-down pull-up xmoff and the enable inverter
+====== ==================================================================================
+
+The integrating capacitor xcramp, one cmim of 56.6 um by 56.6 um (4.8 pF), stands to the right
+of the cascode and mirror rows. It is one device, because its 3,204 um2 lies within the kit's
+5,625 um2 for one MIM (MIM.g). The reset switch lies under the top plate's tab: the tab's via
+is 0.85 um to the right of the switch's active area and 4.3 um above it, and both meet on one
+vramp track. vramp runs only in the two channels under and over the cascode row; in the lower
+one its track lies between two vss tracks. The enable nets run only in the three channels at
+the top of the cell, behind a vss track. ramp_reset has the lowest channel to itself and leaves
+the cell on the right. From the extraction, vramp couples to ramp_reset by 0.023 fF, and no
+capacitance is extracted between vramp and en, en_b or en_s.
+
+11.2 Matching
+-------------
+
+Every mirror finger is a device of its own, 1 um by 10 um, on a pitch of 11.28 um along a row
+and 8.27 um between rows. The array of 21 places is point-symmetric about its centre place, an
+xmin finger. xmout's two fingers are the middle places of the lowest and the highest row, the
+other 16 xmin fingers stand in point-symmetric pairs, and the middle row has a dummy place at
+each end. Every row also has a dummy finger at each end, and all dummies are tied to vdda. The
+two channels between the mirror rows hold four tracks each, so the rows lie at one pitch. Both
+offsets from the group's centroid are 0.000 um in x and y; the script stops at 0.1 um. The
+cascodes share no centroid, since their mismatch moves only the mirror's drain voltage.
+
+11.3 Checks of the drawn cell
+-----------------------------
+
+``signoff/sopra_ramp.toml`` holds the drawn cell to zero DRC errors, an LVS match and one row,
+the ramp's slope from 0.05 to 0.35 V on the extraction (bench ``ramp_slope``). The bias is an
+ideal sink of 322 nA at every corner, the reference's ramp branch at the typical corner, so the
+row holds the spread of the mirror and the capacitor alone. Its limits, 5.15 to 11.25 mV/us,
+are the specification's span of 256 to 560 counts of the 8 MHz clock over 0.36 V.
+``signoff/sopra.toml`` checks the cell's GDS with the project's own rules (rows
+ramp_latchup_ties, ramp_wide_metal_spacing and ramp_floating_wells). Section 4 gives the rows.
+
+The drawn ramp is shown below, with the mirror array at the left and the capacitor at the
+right. It is made by ``make plots`` with ``scripts/plot_layout.py``.
+
+.. image:: sopra_ramp_layout.png
+
+12. Figures not met
 ===================
 
 One row of section 4 is not met. It stands in ``signoff/pending`` with its best figure.

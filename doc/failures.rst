@@ -10,8 +10,9 @@ Each failure below was met in simulation of the schematic while the first circui
 while its corners and mismatch were closed, while the model, the controller's benches and
 its flow were built (section 3), while the circuit was repaired after the review of the
 signed-off design (section 4), or while the model, the controller and the record were repaired
-(section 5), and in the layout's build and checks while the reference's layout was redrawn
-(section 6).
+(section 5), in the layout's build and checks while the reference's layout was redrawn
+(section 6) and repaired (section 7), and while the comparator (section 8) and the ramp
+(section 9) were drawn.
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -836,3 +837,77 @@ first turned by 180 degrees, where it is the first mirrored: the order reversed,
 same way up. The layout script now reports the divider's group with an allowance of its own,
 45 um, one well pitch, and the datasheet's text gives the mirror and the nets that each coupling
 figure covers.
+
+
+8. Layout of the comparator
+===========================
+
+8.1 Drawn comparator slower than its schematic
+----------------------------------------------
+The first floorplan of sopra_comp placed the second stage and the clamps of d2 and o1 in the
+enable rows at the bottom of the cell, so d2 rose on a trunk through every channel. The
+extraction gave d2 43.7 fF and o1 16.3 fF of wiring, where the schematic had estimated 2 fF
+each, and the delay from inp passing the offset to out was 449 ns at typical on a 7.2 mV/us
+ramp, against 103 ns for the schematic. With the second stage on the load row and empty levels
+beside d1, d2, o1 and out, the extraction gave d2 13.9 fF, o1 12.6 fF and d1 17.0 fF, and the
+delay in the macro's comp_delay was 278.1 ns at typical, against 105.4 ns for the schematic.
+
+With that delay the conversion missed range_limits at typical: -2.048 LSB (code 0) at 0.8% of
+the reference and 1.56 LSB at 99% (signoff sim of the conversion bench at commit 45e12cb).
+After the ground crossing the mux steps to the input, and an input 2 LSB above ground needs the
+comparator to fall and rise again. After 278 ns the ramp was already 2.1 mV past the trip, so
+the comparator never fell and the controller copied the stamp. On the extraction, taking out
+the wiring of d2 alone took 93 ns off the delay, that of o1, out and cs_s 111 ns, and that of
+d1 20 ns.
+
+The fix came in two steps. The floorplan now puts the second stage over the middle of the
+load. d1 and d2 rise from the channel under the load to the one above it on trunks inside the
+cell, over the load's first drain of each net, and the drains of XMinn and XMpd2 lie on d2's
+trunk. Devices drawn upside down (XMpd2, XMinvn, XMsrc and XMpo) put every o1 pin into the
+channel between the second stage's rows, so o1 needs no trunk. The extraction then gave d1
+11.9 fF, d2 5.8 fF, o1 3.8 fF and out 4.3 fF, and a delay of 155.9 ns at typical. XMsrc then
+went from 0.2 um to 0.4 um wide (about 250 nA at typical), which slews o1 twice as fast, and
+XMcs from L = 1 um to 0.5 um, which halves its gate on d2 and doubles its pull. A wider XMcs
+(1 um at L = 1 um) was slower, 164 ns, from the larger gate on d2. The delay is now 112.7 ns at
+typical, 97.0 ns at slow_cold and 129.3 ns at fast_hot, and range_limits and range_ends are
+met at the three corners. The built-in offset rose by about 1.5 mV, to 35.50 mV at typical, and
+the delay change between ground and the reference from 8.5 ns to 24.8 ns at typical, 0.13 LSB.
+
+8.2 Offset moved by the unit fingers
+------------------------------------
+Writing the matched devices as unit fingers (ng, so XMinp is two fingers of 3 um in place of
+one of 6 um) raised the schematic's offset from 31.64 mV to 33.76 mV at typical, in a slow
+sweep of the comparator alone. The model takes each finger's width, so the figure now follows
+the drawn fingers. Which device moves it was not separated. The wire loads' removal alone left
+it at 31.63 mV.
+
+8.3 Comparator edges without an o1 edge on the extraction
+---------------------------------------------------------
+With the first cut's extracted comparator in the macro, o1 fell only to 0.456 V at the input
+crossing before the mux stepped to the reference and turned it back. comp_edge timed o1 from
+90% to 10% of vdda, so its measures found nothing and every comp_edge row gave no value. The
+output still reached 1.176 V and the mux stepped. The second cut of section 8.1 closed it at
+typical, where o1 now falls to 0.017 V. comp_edge now times o1 from its rail to half vdda, the
+output inverter's trip, in both directions, and prints o1's lowest level as a row of its own,
+so that an o1 that turns back early is shown rather than left unmeasured.
+
+9. Layout of the ramp
+=====================
+
+9.1 Top plate via on a sliver of Metal4
+---------------------------------------
+The first drawing of the folded ramp failed DRC four times at the capacitor's top plate via
+(M4.c, M4.d, V4.c and V4.c1). The vramp track lay 0.15 um above the via's landing, so the
+Metal4 between them was a sliver: the shared drawing helpers assume that a pin coming down
+lands above its track. An empty track level at the top of that channel moved the vramp track
+below the via, and the cell passed.
+
+9.2 Planted ramp fault on the schematic alone
+---------------------------------------------
+The planted fault ramp_cascode_gate moved the output cascode's gate in the ramp's schematic
+only. Once the macro's benches simulate the ramp's extraction, a schematic change no longer
+reaches them, and the fault would have passed unseen. The layout script takes its nets from the
+schematic, so the fault now rebuilds the drawn ramp, and a second hunk gives the mirror's
+midpoint a track in the channel where the cascode's gate lands. model_span reads 1.8e7 counts
+under it at slow_cold (signoff sim of the model bench on a patched copy).
+

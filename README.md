@@ -17,8 +17,8 @@ subthreshold gate-to-gate PTAT pairs cancel its slope near 0.38 V (extracted, SO
 section 6). It has no resistor and no trim. The current reference's pair is 1:8 with a cascode
 on its large side, and the divider's top follower is twice as long as the lower two, so vref
 moves by under 6 mV/V with the supply. The devices are sg13_lv MOS, npn13G2 and cap_cmim
-only. The reference is drawn in KLayout from the kit's PCells, and every bench simulates its
-extraction.
+only. The reference, the comparator and the ramp are drawn in KLayout from the kit's PCells,
+and every bench of the macro simulates their extractions.
 
 ## 1. Block diagram
 
@@ -76,17 +76,26 @@ whatever the ramp does. The controller's self-checking bench and reset test are 
 and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow
 (`make flow`).
 
-The reference is drawn by `layout/sopra_ref.py` (`make layout`) into `build/layout/sopra_ref.gds`,
-from the kit's PCells, and is 174.4 um by 219.1 um. The script is the core's floorplan: it reads
-every device's sizes from the schematic and stops where a drawn finger would differ, places the
-rows from a table, and routes them by a table of tracks for each channel. The enable and kick
-gates sit at the bottom in their own well and ptap ring, and the PTAT pairs at the top. Every
-matched group is common-centroid with dummies, the analog nets rise on the left and the enable
-and kick nets on the right, and vss shields run beside vref and the PTAT gates. The datasheet's
-section 9 gives the floorplan and the matching. The picture below is made by `make plots` with
-`scripts/plot_layout.py`.
+The reference, the comparator and the ramp are drawn by `layout/sopra_ref.py`,
+`layout/sopra_comp.py` and `layout/sopra_ramp.py` (`make layout`) into `build/layout/`, from
+the kit's PCells, with the drawing helpers that the three share (`layout/drawing.py`). Each
+script is its cell's floorplan: it reads every device's sizes from the schematic and stops
+where a drawn finger would differ, places the rows from a table, and routes them by a table of
+tracks for each channel. Every matched group is common-centroid with dummies.
+
+The reference is 178.2 um by 222.1 um. Its enable and kick gates sit at the bottom in their own
+well and ptap ring, and its PTAT pairs at the top. The analog nets rise on the left and the
+enable and kick nets and the divider's switched supply on the right, and vss shields run beside
+vref, the PTAT gates, pgate and between the two bias outputs. The comparator is 49.8 um by
+83.3 um, with its second stage over the load so that its high-impedance nodes stay short, and
+its inputs in a channel of their own. The ramp is 176.3 um by 67.7 um: its 17:2 mirror is a
+point-symmetric array of three rows beside the 4.8 pF capacitor, and the reset switch sits at
+the capacitor's top plate. The datasheet's sections 9 to 11 give the floorplans and the
+matching. The pictures below are made by `make plots` with `scripts/plot_layout.py`.
 
 ![sopra_ref layout](doc/sopra_ref_layout.png)
+
+![sopra_comp layout](doc/sopra_comp_layout.png) ![sopra_ramp layout](doc/sopra_ramp_layout.png)
 
 ## 2. Results
 
@@ -187,8 +196,11 @@ and maximum, the conversion's timing and the main curves.
 
 `signoff` is a tool that the project needs. It is installed on the build machine and is not
 part of this repository. It judges every row of `signoff/sopra.toml` (the whole macro, with the
-reference extracted from its layout) and of `signoff/sopra_ref.toml` (the drawn reference:
-DRC, LVS and its temperature coefficient), and ends each with one verdict line. Only SIGNOFF
+reference, the comparator and the ramp extracted from their layouts) and of the three drawn
+cells' configurations, `signoff/sopra_ref.toml`, `signoff/sopra_comp.toml` and
+`signoff/sopra_ramp.toml` (DRC, LVS and one row on the cell alone: the reference's temperature
+coefficient, the comparator's built-in offset and the ramp's slope), and ends each with one
+verdict line. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -196,10 +208,10 @@ One conversion at half the reference, at the typical corner, is run by the follo
 
     make conversion
 
-The test, as CI runs it, builds the controller for Icarus and for Verilator and the
-reference's layout, runs the own scripts' tests (`tests/test_layout_rules.py`,
+The test, as CI runs it, builds the controller for Icarus and for Verilator and the three
+drawn cells, runs the own scripts' tests (`tests/test_layout_rules.py`,
 `tests/test_model.py`, `tests/test_flow_figures.py`, `tests/test_controller_runner.py`,
-`tests/test_sweep_table.py`) and
+`tests/test_sweep_table.py`, `tests/test_ref_loops.py`) and
 then `signoff run` on each
 configuration in `signoff/`.
 

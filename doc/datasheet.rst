@@ -310,7 +310,7 @@ to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png
 
-The drawn reference, 174.4 um by 219.1 um, is shown below, with the enable rows at the bottom
+The drawn reference, 178.2 um by 222.1 um, is shown below, with the enable rows at the bottom
 and the PTAT pairs and their capacitors at the top (section 9). It is made by ``make plots``
 with ``scripts/plot_layout.py``.
 

@@ -384,6 +384,16 @@ def add_taps(cell, kind, wells, span=None):
     return pins
 
 
+def shift_row(rows, index, shift):
+    # a built row moved sideways, with its pins and its drawn gates
+    cell, pins = rows[index]
+    cell.transform(pya.DTrans(shift, 0))
+    rows[index] = (cell, [(x + shift, y, net, side) for x, y, net, side in pins])
+    for number, (row, name, x, y) in enumerate(finger_gates):
+        if row == index:
+            finger_gates[number] = (row, name, x + shift, y)
+
+
 def check_fingers():
     # every device drawn, each with the schematic's finger count
     for name, (kind, w, length, ng, *_) in DEVICES.items():
@@ -505,6 +515,13 @@ class Channels:
             for other, (row_cell, _) in enumerate(self.rows):
                 if other != index and outline.overlaps(row_cell.dbbox().moved(0, self.row_y[other])):
                     fail(f"capacitors beside row {index} overlap row {other}")
+
+    def draw(self, ports):
+        # rows in place, then tracks, trunks and the ports' labels
+        self.place_rows()
+        self.draw_tracks()
+        self.draw_trunks()
+        self.draw_ports(ports)
 
     def level_of(self, number, net):
         return next(level for level, entry in enumerate(self.tracks[number]) if net in level_nets(entry))

@@ -6,10 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya  # noqa: E402
-
 from drawing import (PORTS, Channels, add_taps, build_row, centroid_report,  # noqa: E402
-                     check_fingers, finger_gates, framed, load, write)
+                     check_fingers, framed, load, shift_row, write)
 
 SCHEMATIC = "analog/sopra_comp.sp"
 TOP = "sopra_comp"
@@ -105,12 +103,7 @@ def pin_x(index, net, side):
 
 for index, (net, side, other, other_net, other_side) in ALIGN.items():
     shift = pin_x(other, other_net, other_side) - pin_x(index, net, side)
-    cell, pins = rows[index]
-    cell.transform(pya.DTrans(shift, 0))
-    rows[index] = (cell, [(x + shift, y, name, way) for x, y, name, way in pins])
-    for number, (row, name, x, y) in enumerate(finger_gates):
-        if row == index:
-            finger_gates[number] = (row, name, x + shift, y)
+    shift_row(rows, index, shift)
 
 # ---------------------------------------------------------------------------
 # Channels and trunks
@@ -118,10 +111,7 @@ for index, (net, side, other, other_net, other_side) in ALIGN.items():
 stage_right = max(rows[index][0].dbbox().right for index in (6, 7))
 INNER = {"d2": [pin_x(5, "d2", "up")], "d1": [pin_x(5, "d1", "up")], "out": [stage_right + OUT_TRUNK_GAP]}
 routes = Channels(top, rows, TRACKS, LEFT, RIGHT, EDGE_PORTS, inner=INNER)
-routes.place_rows()
-routes.draw_tracks()
-routes.draw_trunks()
-routes.draw_ports(PORTS)
+routes.draw(PORTS)
 
 # ---------------------------------------------------------------------------
 # Matching report

@@ -5,10 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import pya  # noqa: E402
-
 from drawing import (CAP_GAP, PORTS, Channels, add_taps, build_row, capacitor,  # noqa: E402
-                     centroid_report, check_fingers, framed, layout, load, write)
+                     centroid_report, check_fingers, framed, layout, load, shift_row, write)
 
 SCHEMATIC = "analog/sopra_ramp.sp"
 TOP = "sopra_ramp"
@@ -96,22 +94,17 @@ _, cap_pins = capacitor(beside, cap_x, "xcramp")
 rows[CAP_ROW][1].extend(cap_pins)
 
 # reset switch: its drain beside the top plate's via
-cell, pins = rows[RESET_ROW]
 tab_x = next(pin[0] for pin in cap_pins if pin[2] == "vramp")
-drain_x = next(pin[0] for pin in pins if pin[2] == "vramp")
+drain_x = next(pin[0] for pin in rows[RESET_ROW][1] if pin[2] == "vramp")
 shift = tab_x - RESET_OFFSET - drain_x
-cell.transform(pya.DTrans(shift, 0))
-rows[RESET_ROW] = (cell, [(x + shift, y, net, side) for x, y, net, side in pins])
+shift_row(rows, RESET_ROW, shift)
 check_fingers()
 
 # ---------------------------------------------------------------------------
 # Channels and trunks
 # ---------------------------------------------------------------------------
 routes = Channels(top, rows, TRACKS, LEFT, RIGHT, EDGE_PORTS, beside={CAP_ROW: beside})
-routes.place_rows()
-routes.draw_tracks()
-routes.draw_trunks()
-routes.draw_ports(PORTS)
+routes.draw(PORTS)
 
 # ---------------------------------------------------------------------------
 # Matching report

@@ -295,9 +295,7 @@ check_fingers()
 # ---------------------------------------------------------------------------
 routes = Channels(top, rows, TRACKS, LEFT, RIGHT, EDGE_PORTS, left_edge=ring_left,
                   right_edge=ring_right + RING_WIDTH, beside=beside)
-routes.place_rows()
-routes.draw_tracks()
-routes.draw_trunks()
+routes.draw(PORTS)
 row_y = routes.row_y
 
 # ptap ring of the enable rows: bottom and sides, joined on Metal1 to the strip
@@ -310,7 +308,6 @@ for x1, y1, x2, y2 in ((ring_left, ring_bottom, ring_right + RING_WIDTH, ring_bo
 for x1, x2 in ((ring_left, ring_left + RING_WIDTH), (ring_right, ring_right + RING_WIDTH)):
     box(top, "Metal1", x1 + 0.2, ring_bottom + 0.2, x2 - 0.2, strip_y + 0.2)
 
-routes.draw_ports(PORTS)
 
 # ---------------------------------------------------------------------------
 # Matching report

@@ -187,13 +187,16 @@ MIM and npn13G2 at wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 4. Electrical characteristics
 =============================
 
-Every figure below comes from ``signoff run`` on ``signoff/sopra.toml`` and
-``signoff/sopra_ref.toml``, in the run named above the tables. Min and max span the
-three corners and every fraction or mismatch sample of a row; typ is the value at the typical
-corner. The netlist column says what was simulated. "Extracted" is the reference's extraction
-from its drawn layout. "Extracted reference, schematic cells" is the whole macro with that
-extraction and with the ramp, comparator, mux and step register as schematics with the kit's
-wire loads. "Model" is the real-number model with parameters from block runs on that netlist.
+Every figure below comes from ``signoff run`` on ``signoff/sopra.toml``,
+``signoff/sopra_ref.toml``, ``signoff/sopra_comp.toml`` and ``signoff/sopra_ramp.toml``, in the
+run named above the tables. Min and max span the three corners and every fraction or mismatch
+sample of a row; typ is the value at the typical corner. The netlist column says what was
+simulated. "Extracted" is a drawn cell's extraction, alone or, for the reference's rows, in its
+own benches. "Extracted, loops opened" is the reference's extraction with one loop opened in
+each of four copies (section 9.3). "Extracted reference, comparator and ramp; schematic mux and
+step register" is the whole macro with those three extractions and with the mux and the step
+register as schematics with the kit's wire loads. "Model" is the real-number model with
+parameters from block runs on that netlist.
 The noise rows are estimates from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
@@ -304,8 +307,8 @@ run by ``signoff sim`` at the typical corner at commit 6f5f135 on 2026-12-26.
 The code error against the input at the typical corner is shown below. The line is the model
 with the controller over 4,096 inputs, from the model bench of ``signoff/sopra.toml`` in the
 clean-clone run that gives the tables of section 4, and the points are the transistor
-conversions of the same run, with the extracted reference and the
-other cells as schematics. The model's error is its quantisation
+conversions of the same run, with the extracted reference, comparator and ramp and the mux and
+step register as schematics. The model's error is its quantisation
 to whole codes and half-period stamps, plus the ramp's bow.
 
 .. image:: code_error.png

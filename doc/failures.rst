@@ -11,8 +11,8 @@ while its corners and mismatch were closed, while the model, the controller's be
 its flow were built (section 3), while the circuit was repaired after the review of the
 signed-off design (section 4), or while the model, the controller and the record were repaired
 (section 5), in the layout's build and checks while the reference's layout was redrawn
-(section 6) and repaired (section 7), and while the comparator (section 8) and the ramp
-(section 9) were drawn.
+(section 6) and repaired (section 7), while the comparator (section 8) and the ramp (section 9) were drawn, and
+while the macro's benches were run on the three extracted cells (section 10).
 The figures come from the named bench or from a scratch transient of the block alone.
 
 1. Reference
@@ -911,3 +911,56 @@ schematic, so the fault now rebuilds the drawn ramp, and a second hunk gives the
 midpoint a track in the channel where the cascode's gate lands. model_span reads 1.8e7 counts
 under it at slow_cold (signoff sim of the model bench on a patched copy).
 
+10. The macro on three extracted cells
+======================================
+
+10.1 Powered-down run stopped at slow_cold with the extracted cells
+--------------------------------------------------------------------
+With the extractions of the drawn reference, comparator and ramp, ``make crossings`` stopped the
+power_down run at slow_cold with 'timestep too small' 29.84 ns into the 100 ns supply ramp. The
+message named the divider's npn13G2, and the log reported 'The temperature limiting function
+received NaN' just before the stop. This is the stop of section 4.18. Its cause lies in the
+bench, not in the circuit.
+
+The supplies rose as straight ramps from 0 V (uic), with every current near zero, so every node
+followed vdda through capacitances and the truncation error was zero. The time step therefore
+doubled at each point: 0.1, 0.2, 0.4 ... 6.4 ns, then 10, 10.64, 11.92, 14.48, 19.6 and
+29.84 ns. The next step, 20.48 ns, was to end at 50.3 ns and carried the supplies from 0.32 V
+to 0.54 V. Over that interval the macro's buffers and the step register's flops power up:
+their internal nodes leave the supply's proportion and swing to the rails (seen in a run with
+a 1 ns limit on the step). Newton failed on that step, and every shorter step from 29.84 ns
+failed too, down to 2.5e-19 s, where the run stopped naming the npn13G2.
+
+The following settings were each added to a scratch copy of the deck at slow_cold and failed at
+the same 29.84 ns: chgtol 1e-15, KLU, vntol 1e-7, and all three together (the conversion
+decks' settings of sections 4.27 and 4.28). Trap completed the run. A global step limit of 20,
+15, 10 or 5 ns took the first microsecond through. The stop depends on where the doubling
+lands. With straight ramps as a parameter, slow_cold completed at 20, 50, 200, 500 ns and 1 us
+but stopped at 100 ns. slow_fast_cold completed from 20 to 500 ns, but with a 1 us ramp it
+stopped at 173.2 ns, when a 164 ns step carried the supplies from 0.19 V to 0.36 V.
+
+The vdda source now has a vertex every 5% of its ramp, on the same straight line. The ramp time
+is the parameter ``supply_ramp``, 100 ns by default, and the other supplies and the reset level
+follow it. Each vertex is a breakpoint, so no step is longer than 5% of the ramp, and the step
+restarts short after each breakpoint. The waveform, the measurements and their times are
+unchanged. No circuit was changed.
+
+The results of the mended bench, with ``--samples 0``, are given in the following table (nA).
+
+=============== ================ ======== =========== ========
+Corner          Ramp times       off_na   vddd_off_na sleep_na
+=============== ================ ======== =========== ========
+typical         100 ns           0.555    2.865       3.42
+slow_cold       20 ns to 1 us    0.2156   0.1293      0.3449
+fast_hot        20 ns to 1 us    14.655   164.37      179.02
+fast_hot_low    100 ns           12.948   133.90      146.85
+fast_cold_wcs   20 ns to 1 us    0.4280   2.0965      2.5246
+slow_hot_bcs    100 ns           1.3752   2.3429      3.7181
+slow_fast_cold  20 ns to 1 us    0.2889   0.6689      0.9578
+fast_slow_cold  20 ns to 1 us    0.2673   0.5494      0.8167
+=============== ================ ======== =========== ========
+
+The ramp times were 20, 50, 100, 200, 500 ns and 1 us. Every run completed, and every figure
+stayed within 0.1% of its corner's value over the ramp times. At fast_hot, the configuration's
+values (off_current 14.6555 nA, sleep_current 179.02 nA, vddd_off_na 164.365 nA) are identical
+before and after the change. Each run takes 12 to 16 s of CPU.

@@ -64,30 +64,29 @@ each of them, outside CI. The crossings are defined in ``sweeps/crossings.toml``
 ==========
 
 The figures below were made on 2026-12-26 by the ``signoff sim`` commands of ``make
-crossings`` at commit f728d19, one run of each bench at each corner, on the circuit with the
-reference's enlarged mirror units, PTAT generator and sixteen-unit MB. The reference is its
-extraction from the drawn layout, except in ref_branches and ref_loops, which probe and open the
-schematic of the reference core because the flat extraction keeps neither device names nor the
-loops' break points. The ramp,
-comparator and mux are schematics with estimated wire loads, and power_down runs the whole
-macro. The columns are, in order, ref_startup (settling from enable and vref), ref_tempco (box
-method over -40 to 85 C at the corner's process and supply), ref_branches (the least branch and
-the divider), ref_loops (the four loops), ground_crossing (release to the ground crossing and
-the ramp's span in clocks), comp_delay (the comparator's offset and delay at ground) and
-power_down.
+crossings`` at commit 964090b, one run of each bench at each corner, with the reference, the
+comparator and the ramp as extracted from their drawn layouts. power_down stopped at slow_cold
+in that pass (SOPRA design failures, section 10.1); its column comes from the same commands
+run again at every crossing with the mended bench of commit b9db419. ref_branches probes the
+schematic of the reference core, because the flat extraction keeps no device names, and
+ref_loops opens each loop in a copy of the reference's extraction. The mux and the step register
+are schematics with estimated wire loads, and power_down runs the whole macro. The columns are,
+in order, ref_startup (settling from enable and vref), ref_tempco (box method over -40 to 85 C
+at the corner's process and supply), ref_branches (the least branch and the divider), ref_loops
+(the four loops), ground_crossing (release to the ground crossing and the ramp's span in
+clocks), comp_delay (the comparator's offset and delay at ground) and power_down.
 
 No block stopped working, and at no crossing did a figure miss the limit of its row, except
 the whole macro's sleep current at fast_hot_low (146.9 nA against 50 nA). It misses there as at
 fast_hot, where it is on the pending list, since the logic's leakage on vddd sets it. The
-temperature coefficient is largest fast and hot at 1.08 V (54.5 ppm/C against 150), the least
-branch is 251.2 nA in the same crossing, and the ramp spans 334.6 to 473.3 counts against 256 to
-560. The comparator's delay stays between 110.6 and 140.5 ns. The reference settles within
-3.6 to 5.3 us, slower than in the previous record (1.76 to 2.49 us) as pgate now carries
-four times the PMOS gate area, and far inside 25 us. The largest powered-down vdda current is 12.95 nA, fast and
-hot at 1.08 V. The power_down run at slow_cold, which stopped in the npn13G2 in the previous
-record (SOPRA design failures, section 4.18), completed in this one. The timestep stalls of the
-npn13G2 at -40 C, met in the first pass of these runs, are in SOPRA design failures, section
-1.13.
+temperature coefficient is largest fast and hot at 1.08 V (54.4 ppm/C against 150), the least
+branch is 251.6 nA in the same crossing, and the ramp spans 338.1 to 478.2 counts against 256 to
+560. The loops keep 74.36 to 97.05 degrees of phase margin on the extraction. The drawn
+comparator's delay at ground stays between 97.0 and 121.7 ns and its offset between 28.1 and
+42.6 mV. The reference settles within 3.9 to 5.7 us, far inside 25 us. The largest
+powered-down vdda current is 12.95 nA, fast and hot at 1.08 V. The timestep stalls of the
+npn13G2 at -40 C, met in the first pass of an earlier record, are in SOPRA design failures,
+section 1.13.
 
 .. include:: crossings_table.rst
 
@@ -113,11 +112,11 @@ carried it.
 .. include:: crossings_branches.rst
 
 The runs were made on 2026-12-26 by the ``signoff sim`` commands of ``make crossings`` at
-commit f728d19. No sample of any crossing carries a smallest branch under 200 nA, and the mean
-minus three sigma is at least 218.2 nA everywhere. The closest sample is 231.3 nA at
+commit 964090b. No sample of any crossing carries a smallest branch under 200 nA, and the mean
+minus three sigma is at least 219.5 nA everywhere. The closest sample is 231.3 nA at
 fast_hot_low (ff, 1.08 V, 85 C, passives at bcs), in the input side of the PTAT generator
-(raise_in), and the least mean minus three sigma is 218.2 nA in the same crossing, with
-219.1 nA at fast_cold_wcs. The smallest branch now spreads by 4.3% to 5.7% of its mean at the
-fast crossings. At commit 0fc4f54, before the mirror units were enlarged, it spread by 10.6% at
+(raise_in), and the least mean minus three sigma is 219.5 nA in the same crossing, with
+221.0 nA at fast_cold_wcs. The smallest branch spreads by 4.1% to 5.5% of its mean at the fast
+crossings. At commit 0fc4f54, before the mirror units were enlarged, it spread by 10.6% at
 fast_cold_wcs and 10.0% at fast_slow_cold, where its mean minus three sigma was 182.9 and
 198.5 nA.

@@ -323,17 +323,19 @@ with ``scripts/plot_layout.py``.
 ================================
 
 The whole conversion was run with 10 fixed mismatch seeds at the typical corner at 10% and 90%
-of the reference, outside CI. Every code lies within 1.5 LSB of the ideal (SOPRA conversion
-mismatch, section 2). Each block's shortest bench was run once at six crossing corners of
-process, supply, temperature and passives, and no block stopped working or missed a row there
-but the sleep current, which is not met at fast_hot either (SOPRA crossing corners, section 2).
-With 30 fixed mismatch seeds at the four crossings at -40 C and at ff, 1.08 V, 85 C, the
-smallest branch of the reference has a mean less three sigma of at least 218 nA and no sample
-under 231 nA (SOPRA crossing corners, section 3).
+of the reference, on the extracted reference, comparator and ramp, outside CI. Every code lies
+within 1.5 LSB of the ideal (SOPRA conversion mismatch, section 2). Each block's shortest bench was run once at six crossing corners of
+process, supply, temperature and passives, on the extracted reference, comparator and ramp,
+and no block stopped working or missed a row there but the sleep current, which is not met at
+fast_hot either (SOPRA crossing corners, section 2). With 30 fixed mismatch seeds at the four
+crossings at -40 C and at ff, 1.08 V, 85 C, the smallest branch of the reference has a mean
+less three sigma of at least 219 nA and no sample under 231 nA (SOPRA crossing corners,
+section 3).
 
 The whole conversion was run at 12 fractions from 0.02 to 1.05 of the reference, none of them a
-fraction of section 4's rows, at the three corners, outside CI. Every run completed with its code
-within 1.5 LSB of the ideal (SOPRA conversion sweep, section 2).
+fraction of section 4's rows, at the three corners, on the extracted reference, comparator and
+ramp, outside CI. Every run completed with its code within 1.5 LSB of the ideal (SOPRA
+conversion sweep, section 2).
 
 8. Supply rejection and noise
 =============================

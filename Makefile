@@ -52,8 +52,11 @@ $(VERILATOR_SO): $(VECTOR_RTL)
 	mv $(dir $@).so $@
 
 # drawn cells from the kit's PCells, each by its own floorplan script
+# The kit's PCell library writes fixed names in the temporary folder while
+# it loads, so each build has a folder of its own.
 build/layout/%.gds: layout/%.py layout/drawing.py analog/%.sp
-	$(KLAYOUT) -r $< -rd out=$@
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 
 # one conversion at half the reference, typical corner
 conversion: ctrl layout

@@ -30,8 +30,8 @@ mirror units, the PTAT generator's pair and MB are drawn large for matching, so 
 branch keeps its 200 nA under mismatch at the fast and cold corners (section 7). The ramp is a
 cascoded PMOS mirror into 4.8 pF of cap_cmim. The comparator has two stages and a PMOS input
 pair with a built-in offset, so the ramp always crosses ground after its release. The offset is
-28.5 to 33.6 mV over the three corners (comparator_offset in section 4, schematic comparator,
-extracted reference). A transmission-gate mux steps from
+32.6 to 38.1 mV over the three corners (comparator_offset in section 4, on the extracted
+cells). A transmission-gate mux steps from
 ground to the input and to the reference at each crossing, clocked by the comparator through a
 small step register of kit standard cells.
 
@@ -300,7 +300,7 @@ of ``signoff/sopra_ref.toml``.
 The reference's start-up from enable at the typical corner, on the extracted reference, is
 shown below (vref, the kick device's gate and the supply current). It is made by ``make
 plots`` with ``scripts/plot_startup.py`` from the ref_startup bench of ``signoff/sopra.toml``,
-run by ``signoff sim`` at the typical corner at commit 6f5f135 on 2026-12-26.
+run by ``signoff sim`` at the typical corner at commit 97c6d10 on 2026-12-26.
 
 .. image:: ref_startup.png
 
@@ -529,6 +529,28 @@ In the same runs, and in those at slow_cold and fast_hot, the temperature coeffi
 34.43 and 54.20 ppm/C on the schematic and 30.16, 34.46 and 54.32 ppm/C on the extraction
 (typical, slow_cold, fast_hot). Row tc_ref_extracted in section 4 gives the clean-clone run's.
 
+The reference's four loops are opened in copies of its extraction, so that their margins hold
+the drawn cell's capacitance, 53.4 fF between the PTAT mirror gates and 44.1 fF and 40.8 fF from
+rgate to bgate and to pgate among it. In each copy ``benches/ref_loops.py`` moves the devices on
+one side of one loop's break to a net of their own: the drains of the mirror unit xmp1 and the
+cascode xmn2c for the core loop, and the gates of the diode-connected xb1, xb2 and xmd2 for the
+two followers and the generator. Every extracted capacitance stays where it was, so the closed
+copy is the drawn cell. The following table gives the phase margins, from the clean-clone run
+named above the tables of section 4.
+
+=========== ============= ============== =============== ================
+Corner      Core loop     First follower Second follower Generator, rgate
+            (deg)         (deg)          (deg)           (deg)
+=========== ============= ============== =============== ================
+typical     96.37         79.71          86.27           75.69
+slow_cold   96.26         77.84          86.08           74.36
+fast_hot    95.65         81.58          86.74           77.80
+=========== ============= ============== =============== ================
+
+On the schematic's copies the same loops gave 79.03 to 95.99 degrees (clean-clone run of commit
+6f5f135). With the drawn cell's capacitance the least margin falls from 79.03 to 74.36
+degrees, both at slow_cold, against the 45 degrees of ref_loops.
+
 10. Layout of the comparator
 ============================
 
@@ -700,7 +722,7 @@ right. It is made by ``make plots`` with ``scripts/plot_layout.py``.
 One row of section 4 is not met. It stands in ``signoff/pending`` with its best figure.
 
 The sleep current, the analog supply and the macro's own ``vddd`` with ``en_in`` low, is bound
-at 50 nA at fast_hot by the project, and reads 179.1 nA. The analog supply's part, 14.7 nA, was
+at 50 nA at fast_hot by the project, and reads 179.0 nA. The analog supply's part, 14.7 nA, was
 halved by a longer divider switch and a stacked pull-down in the kick, but the macro's 21 kit
 cells on ``vddd`` leak about 164 nA. Three attempts at a switched logic rail that removes
 ``vddd`` from them while off are recorded in SOPRA design failures, section 4.17. Each met the

@@ -964,3 +964,14 @@ The ramp times were 20, 50, 100, 200, 500 ns and 1 us. Every run completed, and 
 stayed within 0.1% of its corner's value over the ramp times. At fast_hot, the configuration's
 values (off_current 14.6555 nA, sleep_current 179.02 nA, vddd_off_na 164.365 nA) are identical
 before and after the change. Each run takes 12 to 16 s of CPU.
+
+10.2 Planted faults whose layout builds ran side by side
+--------------------------------------------------------
+Once the ramp's planted fault rebuilt the drawn ramp (section 9.2), two planted faults of
+``signoff/sopra.toml`` rebuilt a layout with KLayout, and signoff builds its faults side by
+side. In the clean-clone run of commit 97c6d10 the start-up fault's build stopped with
+FileNotFoundError for ``/tmp/via_stack_code_pre.py``: while it loads, the kit's PCell library
+writes each preprocessed module under a fixed name in the temporary folder, runs it and removes
+it, so the other build had removed the file first. A build that fails is no catch, and the
+faults check failed. Each fault's build, and each cell's rule in the Makefile, now gives KLayout
+a temporary folder of its own through TMPDIR.

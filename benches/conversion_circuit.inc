@@ -147,10 +147,10 @@ if valid_end
     let error_lsb = code - ideal
 
     * n1 against this design's stamps at the typical corner, as a converter
-    * with a fixed offset and slope would read it: n0 69 and n2 - n0 767 half
-    * periods at every fraction of make sweep at commit bd261cf
-    let n0_nominal    = 69
-    let range_nominal = 767
+    * with a fixed offset and slope would read it: n0 78 and n2 - n0 774 half
+    * periods at every fraction of make sweep at commit 964090b
+    let n0_nominal    = 78
+    let range_nominal = 774
     let raw_error_lsb = 256 * (n1 - n0_nominal) / range_nominal - ideal
 
     echo "error_lsb = $&error_lsb"

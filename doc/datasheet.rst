@@ -201,7 +201,7 @@ The noise rows are estimates from .noise, because ngspice has no periodic noise 
 devices are silent in transient.
 
 The error before calibration (raw_error_90) is the error of a converter that uses the typical
-corner's fixed stamps, n0 of 69 and n2 - n0 of 767 half periods, in place of its own, so it
+corner's fixed stamps, n0 of 78 and n2 - n0 of 774 half periods, in place of its own, so it
 shows what the calibration removes at each corner. The comparator's edge rows (comp_o1_fall to
 comp_edge_peak) give the output edges of its second stage and of its output inverter in the
 macro, with the two kit buffers on ``comp``, and the charge and peak current drawn from

@@ -975,3 +975,12 @@ writes each preprocessed module under a fixed name in the temporary folder, runs
 it, so the other build had removed the file first. A build that fails is no catch, and the
 faults check failed. Each fault's build, and each cell's rule in the Makefile, now gives KLayout
 a temporary folder of its own through TMPDIR.
+
+10.3 Error before calibration against the schematic cells' stamps
+-----------------------------------------------------------------
+The conversion bench prints the error before calibration against fixed stamps of the typical
+corner, n0 of 69 and n2 - n0 of 767 half periods, taken from make sweep at commit bd261cf with
+the comparator and the ramp as schematics. On their extractions the typical stamps are n0 78
+and n2 - n0 774 at every fraction of make sweep at commit 964090b, and raw_error_90 read
+5.24 LSB at typical in the clean-clone run of commit 97c6d10, where it should read about 0. The
+bench now holds the stamps of commit 964090b.

@@ -481,10 +481,10 @@ and well
 bias outputs as stubs inside the cell            ibias_ramp and ibias_comp at the left edge
 ================================================ ===============================================
 
-The redrawn cell had four further faults, found on its GDS and extraction at commit 492dcd4.
-The following table gives each, and what the present cell gives, from the GDS that
-``make build/layout/sopra_ref.gds`` builds, the script's printout on it, and its extraction by
-``signoff extract``.
+The redrawn cell had four further faults, found on its GDS and extraction at commit f753779.
+The following table gives each, and what the present cell gives, from the GDS of commit
+45e12cb, which the later commits leave unchanged, the script's printout on it, and its
+extraction by ``signoff extract``.
 
 ================================================ ===============================================
 Fault of the redrawn cell                        Present cell

@@ -101,8 +101,8 @@ matching. The pictures below are made by `make plots` with `scripts/plot_layout.
 
 The table gives every row of `signoff/sopra.toml`, `signoff/sopra_ref.toml`,
 `signoff/sopra_comp.toml` and `signoff/sopra_ramp.toml` with the bench and configuration that
-made it, from the run of `.ci/run` on a clean clone of commit COMMIT on 2026-12-26 with an
-empty HOME, which took WALL s of wall time (MINUTES minutes, inside the aim of 30) and CPU CPU
+made it, from the run of `.ci/run` on a clean clone of commit d805c30 on 2026-12-26 with an
+empty HOME, which took 1,288 s of wall time (21.5 minutes, inside the aim of 30) and 151 CPU
 minutes on 8 cores. In every bench of `sopra.toml` the reference, the comparator and the ramp
 are the extractions of their drawn layouts, and the mux and the step register are schematics
 with the kit's wire loads; the controller runs in d_cosim under Icarus, or under Verilator in
@@ -138,7 +138,7 @@ datasheet` (`scripts/datasheet.py`) from the runs' values.csv.
 | error_10 | -1.5 to 1.5 | -0.6 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
 | error_50 | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
 | error_90 | -1.5 to 1.5 | -0.4 to 0.6 | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| raw_error_90 | printed | -7.109 to 11.25 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
+| raw_error_90 | printed | -12.11 to 6.086 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
 | range_ends | -1.5 to 1.5 | -0.24 to 0.24 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
 | range_limits | -1.5 to 1.5 | -0.44 to 0.56 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
 | ramp_counts | 256 to 560 | 373 to 393 | counts | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |

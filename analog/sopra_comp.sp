@@ -24,7 +24,7 @@ XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u ng=2  $ long L for matchin
 
 * tail and input pair, bodies on the common source
 XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u ng=3  $ 1.5 x bias: 490 nA tail for speed
-XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u ng=2  $ twice the width: built-in offset, 32 mV at 27 C
+XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u ng=2  $ twice the width: built-in offset, 35 mV at 27 C
 XMinn  d2    inn   tail  tail  sg13_lv_pmos w=3u l=3u  $ 9 um2 against mismatch
 
 * NMOS mirror load

@@ -12,7 +12,7 @@ XMenn2 en_s  en    vss   vss   sg13_lv_nmos w=0.3u l=0.13u  $ stacked against le
 * bias input: self-cascoded diode behind the enable switch
 XMsw   gate  en_b  ibias_ramp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.55 V at slow_cold; 0.5 nA leakage at 85 C
 XMoff  gate  en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u  $ holds the mirror off in power-down
-XMin   mid   gate  vdda  vdda  sg13_lv_pmos w=17u l=10u ng=17  $ 17 output fingers: 330 nA in, 375 counts at typical
+XMin   mid   gate  vdda  vdda  sg13_lv_pmos w=17u l=10u ng=17  $ 17 output fingers: 330 nA in, 387 counts at typical
 XMinc  gate  gate  mid   vdda  sg13_lv_pmos w=40u l=1u ng=4  $ wide and short: 0.1 to 0.14 V VSD on the input device
 
 * mirror output

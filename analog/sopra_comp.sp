@@ -32,7 +32,7 @@ XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ low VGS: pair VSD 
 XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ matched to the diode side
 
 * second stage
-XMcs   cs_s  d2    vss   vss   sg13_lv_nmos w=0.5u l=0.5u  $ half the gate of L = 1 um on d2; twice its pull on o1
+XMcs   cs_s  d2    vss   vss   sg13_lv_nmos w=0.5u l=0.5u  $ short L: half the gate load on d2 of L = 1 um, twice the pull on o1
 XMcsen o1    en    cs_s  vss   sg13_lv_nmos w=0.5u l=0.13u
 XMsrc  o1    pbias vdda  vdda  sg13_lv_pmos w=0.4u l=1u  $ about 250 nA, twice 0.2 um: slews o1's drawn wiring twice as fast
 

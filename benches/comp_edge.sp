@@ -54,10 +54,10 @@ let comp    = v(xadc.comp)
 let current = -vmacro#branch
 meas tran t_release when v(ramp_reset_in)=$&half fall=1
 
-* The mux steps as soon as comp passes the step register's clock, and o1
-* turns back before 10% of vdda at both crossings on the drawn comparator;
-* the edges are taken at the input crossing, the second rise of comp, and
-* at the step to the reference. o1 is timed from its rail to half vdda,
+* The mux steps as soon as comp passes the step register's clock; the
+* edges are taken at the input crossing, the second rise of comp, and at
+* the step to the reference. o1 can turn back before 10% of vdda (the first
+* drawing of the comparator did), so it is timed from its rail to half vdda,
 * the output inverter's trip, and its lowest level is printed.
 meas tran t_ground when comp=$&half rise=1 from=$&t_release
 meas tran t_back   when comp=$&half fall=1 from=$&t_ground

@@ -11,15 +11,20 @@ vdd vdda 0 pwl(0 0 100n {vdd})
 * Bias sink at the reference's nominal comparator bias: sink_comp, 321.5 nA,
 * the reference's ibias_comp branch in ref_branches on the schematic at the
 * typical corner (signoff sim signoff/sopra.toml ref_branches --corner typical).
+* The reference's output is a cascoded NMOS sink, whose impedance is far
+* above the comparator's bias diode, so an ideal sink stands in for it.
 ibias ibias_comp 0 321.5n
 
 * enable, 1 kOhm source with 2 ns edges
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_source en 1k
 
-* inputs: inn on ground, inp swept at 0.25 mV/us from 10 us across the trip
-vinn inn 0 0
-vinp inp 0 pwl(0 0 10u 0 290u 70m)
+* inputs: inn on ground through the sensor's 10 kOhm, inp swept at
+* 0.25 mV/us from 10 us across the trip through 1 kOhm
+vinn inn_source 0 0
+vinp inp_source 0 pwl(0 0 10u 0 290u 70m)
+rinn inn_source inn 10k
+rinp inp_source inp 1k
 
 * device under test
 xdut vdda 0 en ibias_comp inp inn out sopra_comp

@@ -6,7 +6,9 @@ sopra_ramp slope into its capacitor
 * The reference is not in this bench, so ibias_ramp is an ideal sink at one
 * current for every corner: 322 nA, the reference's ramp sink (iref.xmo1)
 * in ref_branches at the typical corner. The corner spread of the slope is
-* then that of the mirror and the capacitor alone.
+* then that of the mirror and the capacitor alone. The reference's output
+* is a cascoded NMOS sink, whose impedance is far above the ramp's input
+* diode, so an ideal sink stands in for it.
 .param ibias      = 322n
 .param t_enable   = 200n
 .param t_release  = 2.2u

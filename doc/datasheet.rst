@@ -584,15 +584,16 @@ The second stage sits over the middle of the load. d1 and d2 each rise from the 
 the load to the one above it on a trunk inside the cell, over the load's first drain of the
 net; the drains of xminn and xmpd2 lie on d2's trunk. Every pin of o1 ends in the channel
 between rows 6 and 7, so o1 needs no trunk, and out rises on a trunk just right of the second
-stage. inp and inn run in the channel below the pair alone, between vss shields, and leave the
-cell on the right; o1 and out run two rows above them. The enable nets run in the channels of
-rows 0 to 3, and reach the second stage's gates on tracks of their own: en on the top level
-of the channel above the load, beside out; en_b on the lowest level of o1's channel, with a
-vss track between it and cs_s; and en_d in the top channel, beside out. vss, en and vdda are on Metal3 at the left
-edge, and out, inp, inn and ibias_comp at the right.
+stage. inp and inn run side by side in the channel below the pair, with a vss track on each
+side and tail, pbias and vdda below, and leave the cell on the right; o1 and out run two rows
+above them. The enable nets run in the channels of rows 0 to 3, and reach the second stage's
+gates on tracks of their own: en on the top level of the channel above the load, beside out;
+en_b on the lowest level of o1's channel, with a vss track between it and cs_s; and en_d in the
+top channel, beside out. vss, en and vdda are on Metal3 at the left edge, and out, inp, inn and
+ibias_comp at the right.
 
 The comparator's delay rests on the wiring of its high-impedance nodes, which the following
-table gives for the first floorplan that passed DRC and LVS and for the present one, summed
+table gives for the floorplan of commit 45e12cb and for the present one, summed
 over every capacitance of the net in ``signoff extract signoff/sopra_comp.toml sopra_comp``.
 The schematic had assumed about 2 fF on each (SOPRA design failures, section 8.1).
 

@@ -88,7 +88,7 @@ well and ptap ring, and its PTAT pairs at the top. The analog nets rise on the l
 enable and kick nets and the divider's switched supply on the right, and vss shields run beside
 vref, the PTAT gates, pgate and between the two bias outputs. The comparator is 49.8 um by
 83.3 um, with its second stage over the load so that its high-impedance nodes stay short, and
-its inputs in a channel of their own. The ramp is 176.3 um by 67.7 um: its 17:2 mirror is a
+its inputs between vss tracks. The ramp is 176.3 um by 67.7 um: its 17:2 mirror is a
 point-symmetric array of three rows beside the 4.8 pF capacitor, and the reset switch sits at
 the capacitor's top plate. The datasheet's sections 9 to 11 give the floorplans and the
 matching. The pictures below are made by `make plots` with `scripts/plot_layout.py`.

@@ -530,8 +530,8 @@ In the same runs, and in those at slow_cold and fast_hot, the temperature coeffi
 (typical, slow_cold, fast_hot). Row tc_ref_extracted in section 4 gives the clean-clone run's.
 
 The reference's four loops are opened in copies of its extraction, so that their margins hold
-the drawn cell's capacitance, 53.4 fF between the PTAT mirror gates and 44.1 fF and 40.8 fF from
-rgate to bgate and to pgate among it. In each copy ``benches/ref_loops.py`` moves the devices on
+the drawn cell's capacitance, among it 53.7 fF between the PTAT mirror gates and 44.4 fF and
+41.1 fF from rgate to bgate and to pgate (``signoff extract`` of the cell of commit 45e12cb). In each copy ``benches/ref_loops.py`` moves the devices on
 one side of one loop's break to a net of their own: the drains of the mirror unit xmp1 and the
 cascode xmn2c for the core loop, and the gates of the diode-connected xb1, xb2 and xmd2 for the
 two followers and the generator. Every extracted capacitance stays where it was, so the closed
@@ -593,8 +593,9 @@ top channel, beside out. vss, en and vdda are on Metal3 at the left edge, and ou
 ibias_comp at the right.
 
 The comparator's delay rests on the wiring of its high-impedance nodes, which the following
-table gives for the floorplan of commit 45e12cb and for the present one, summed
-over every capacitance of the net in ``signoff extract signoff/sopra_comp.toml sopra_comp``.
+table gives for the floorplan of commit 45e12cb and for the present one, summed over every
+capacitance of the net in ``signoff extract signoff/sopra_comp.toml sopra_comp`` at each
+commit; the present cell is that of commit 964090b, which the later commits leave unchanged.
 The schematic had assumed about 2 fF on each (SOPRA design failures, section 8.1).
 
 =========== ======================= ==============
@@ -686,8 +687,9 @@ is 0.85 um to the right of the switch's active area and 4.3 um above it, and bot
 vramp track. vramp runs only in the two channels under and over the cascode row; in the lower
 one its track lies between two vss tracks. The enable nets run only in the three channels at
 the top of the cell, behind a vss track. ramp_reset has the lowest channel to itself and leaves
-the cell on the right. From the extraction, vramp couples to ramp_reset by 0.023 fF, and no
-capacitance is extracted between vramp and en, en_b or en_s.
+the cell on the right. From ``signoff extract signoff/sopra_ramp.toml sopra_ramp`` on the cell
+of commit 45e12cb, which the later commits leave unchanged, vramp couples to ramp_reset by
+0.023 fF, and no capacitance is extracted between vramp and en, en_b or en_s.
 
 11.2 Matching
 -------------

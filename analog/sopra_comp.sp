@@ -20,15 +20,15 @@ XCdly  en_d  vss   cap_cmim w=8u l=8u  $ 96 fF sets the delay; a MIM cap has no 
 * bias input behind the enable switch
 XMsw   pbias en_b  ibias_comp vdda sg13_lv_pmos w=1u l=0.3u  $ VSG only 0.57 V at slow_cold; 0.5 nA leakage at 85 C
 XMoff  pbias en    vdda  vdda  sg13_lv_pmos w=0.15u l=1u
-XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u ng=2  $ long L for matching; the tail mirrors it 1.5:1
+XMbias pbias pbias vdda  vdda  sg13_lv_pmos w=2u l=4u ng=2  $ long L for matching; the tail mirrors it 1.5:1; 1 um fingers, T B T B T
 
 * tail and input pair, bodies on the common source
-XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u ng=3  $ 1.5 x bias: 490 nA tail for speed
-XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u ng=2  $ twice the width: built-in offset, 35 mV at 27 C
+XMtail tail  pbias vdda  vdda  sg13_lv_pmos w=3u l=4u ng=3  $ 1.5 x bias: 490 nA tail for speed; three 1 um fingers
+XMinp  d1    inp   tail  tail  sg13_lv_pmos w=6u l=3u ng=2  $ twice the width: built-in offset, 35 mV at 27 C; two 3 um fingers, A B A
 XMinn  d2    inn   tail  tail  sg13_lv_pmos w=3u l=3u  $ 9 um2 against mismatch
 
 * NMOS mirror load
-XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ low VGS: pair VSD at least 0.11 V with its gates at 0 V
+XMld1  d1    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ low VGS: pair VSD at least 0.11 V with its gates at 0 V; 1 um fingers, A B B A
 XMld2  d2    d1    vss   vss   sg13_lv_nmos w=2u l=4u ng=2  $ matched to the diode side
 
 * second stage

@@ -101,8 +101,8 @@ matching. The pictures below are made by `make plots` with `scripts/plot_layout.
 
 The table gives every row of `signoff/sopra.toml`, `signoff/sopra_ref.toml`,
 `signoff/sopra_comp.toml` and `signoff/sopra_ramp.toml` with the bench and configuration that
-made it, from the run of `.ci/run` on a clean clone of commit d805c30 on 2026-12-26 with an
-empty HOME, which took 1,288 s of wall time (21.5 minutes, inside the aim of 30) and 151 CPU
+made it, from the run of `.ci/run` on a clean clone of commit e83ad1a on 2026-12-26 with an
+empty HOME, which took 1,373 s of wall time (22.9 minutes, inside the aim of 30) and 163 CPU
 minutes on 8 cores. In every bench of `sopra.toml` the reference, the comparator and the ramp
 are the extractions of their drawn layouts, and the mux and the step register are schematics
 with the kit's wire loads; the controller runs in d_cosim under Icarus, or under Verilator in

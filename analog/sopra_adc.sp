@@ -7,10 +7,16 @@
 + step0_out step1_out vref
 
 * controller signals in
-Xbufen    en            en_in            vddd vss sg13g2_buf_1  $ smallest buffer: nine gates in the reference
-Xbufenr   en_ramp       en_ramp_in       vddd vss sg13g2_buf_1  $ ramp and comparator enables
+Xbufen    en_logic      en_in            vddd vss sg13g2_buf_1  $ smallest buffer: one shifter input
+Xbufenr   en_ramp_logic en_ramp_in       vddd vss sg13g2_buf_1  $ smallest buffer: one shifter input
 Xbufrst   ramp_reset    ramp_reset_in    vddd vss sg13g2_buf_1  $ reset switch and step register reset
 Xbuflst   listen        listen_in        vddd vss sg13g2_buf_1  $ one AND input of the step clock
+
+* enables on vdda
+* Both enables reach PMOS gates on vdda, which a logic level under vdda
+* would leave half on.
+Xshiften  vdda vddd vss en_logic      en      sopra_shift  $ nine gates in the reference
+Xshiftenr vdda vddd vss en_ramp_logic en_ramp sopra_shift  $ ramp and comparator enables
 
 * analog cells
 Xref   vdda vss en vref ibias_ramp ibias_comp                                sopra_ref
@@ -28,7 +34,9 @@ Xbufq0    step0_out     q0               vddd vss sg13g2_buf_1  $ drives the con
 Xbufq1    step1_out     q1               vddd vss sg13g2_buf_1  $ drives the controller's input only
 
 * wire loads
-XCwen     en            vss cparasitic c=5f   $ buffer to the reference, about 50 um
+XCwenl    en_logic      vss cparasitic c=1f   $ buffer to its shifter, beside it
+XCwenrl   en_ramp_logic vss cparasitic c=1f   $ buffer to its shifter, beside it
+XCwen     en            vss cparasitic c=5f   $ shifter to the reference, about 50 um
 XCwenr    en_ramp       vss cparasitic c=8f   $ two branches, ramp and comparator
 XCwrst    ramp_reset    vss cparasitic c=8f   $ two branches, ramp and step register
 XCwlst    listen        vss cparasitic c=3f   $ buffer to the step register

@@ -33,7 +33,9 @@ pair with a built-in offset, so the ramp always crosses ground after its release
 32.6 to 38.1 mV over the three corners (comparator_offset in section 4, on the extracted
 cells). A transmission-gate mux steps from
 ground to the input and to the reference at each crossing, clocked by the comparator through a
-small step register of kit standard cells.
+small step register of kit standard cells. The reference's and the ramp's enables pass a level
+shifter from vddd to vdda, so vddd may sit anywhere in its range apart from vdda, and the
+shifter holds them low while vddd is missing.
 
 The blocks and their connections are shown below.
 
@@ -73,7 +75,8 @@ The analog macro ``sopra_adc`` has the following pins.
      - analog supply, 1.08 to 1.32 V
    * - ``vddd``
      - supply
-     - supply of the macro's logic buffers and step register
+     - logic supply, 1.08 to 1.32 V independent of vdda, for the macro's logic buffers and step
+       register
    * - ``vss``
      - ground
      - common ground
@@ -155,7 +158,12 @@ The circuit is specified over the following conditions.
      - Typ
      - Max
      - Unit
-   * - Analog and logic supply
+   * - Analog supply vdda
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Logic supply vddd, independent of vdda
      - 1.08
      - 1.2
      - 1.32
@@ -182,7 +190,9 @@ The circuit is specified over the following conditions.
      - kOhm
 
 The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors,
-MIM and npn13G2 at wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+MIM and npn13G2 at wcs) and fast_hot (ff, 1.32 V, 85 C, bcs), with vddd equal to vdda. The
+rows whose names begin with split set vddd to the other end of its range: 1.08 V at fast_hot
+and 1.32 V at slow_cold.
 
 4. Electrical characteristics
 =============================
@@ -193,9 +203,9 @@ run named above the tables. Min and max span the three corners and every fractio
 sample of a row; typ is the value at the typical corner. The netlist column says what was
 simulated. "Extracted" is a drawn cell's extraction, alone or, for the reference's rows, in its
 own benches. "Extracted, loops opened" is the reference's extraction with one loop opened in
-each of four copies (section 9.3). "Extracted reference, comparator and ramp; schematic mux and
-step register" is the whole macro with those three extractions and with the mux and the step
-register as schematics with the kit's wire loads. "Model" is the real-number model with
+each of four copies (section 9.3). "Extracted reference, comparator and ramp; schematic mux,
+enable shifters and step register" is the whole macro with those three extractions and with the
+mux, the two enable shifters and the step register as schematics with estimated wire loads. "Model" is the real-number model with
 parameters from block runs on that netlist.
 The noise rows are estimates from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
@@ -287,6 +297,10 @@ alone. After reset the off time of 32 clocks runs before the first conversion be
 While ``en_in`` is low the analog supply draws only leakage, and the macro's logic on ``vddd``
 stays powered. The sleep current of the two together is the sleep_current row of section 4,
 which is not met (section 12).
+
+The supplies may come up in either order. While ``vddd`` is still at 0 V, the enable shifters
+hold ``en`` and ``en_ramp`` low, so the analog supply draws only leakage (order_current in
+section 4).
 
 6. Curves
 =========

@@ -576,3 +576,59 @@ found, with the fix and the run or test that covers it.
        of one well pitch, 45 um; the text corrected to what the GDS shows.
      - the layout script's centroid report; enable_coupling; the datasheet's section on the
        reference's layout
+
+10. Review of the enable level shifters
+=======================================
+
+The enables en and en_ramp pass a level shifter from vddd to vdda, ``sopra_shift``, after the
+macro's kit buffers. The change was read before it was built, against the specification and
+the changed macro alone, by transient and DC runs of the whole macro's schematic at the corners
+named below, with the controller's signals from kit buffers on vddd. The table lists what it
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - fast_hot with vddd at 1.08 V: the enables reach PMOS gates on vdda at vddd's level, the
+       reference never starts, and the conversion ends with overflow.
+     - Blocks the design
+     - A level shifter to vdda on each enable.
+     - split_function, split_error_90, split_reverse_function, split_reverse_error_90,
+       split_off_current
+   * - 48
+     - With vdda up and vddd still at 0 V, all four of the shifter's pull-downs are off and its
+       latch settles by leakage. A 1 ms vdda ramp raised en and en_ramp at tt, 85 C (vdda
+       5.9 uA) and at ff, 27 C (32 uA), and in 7 of 12 mismatch seeds at tt, 27 C, where some
+       runs then stopped with 'timestep too small' at the divider's npn13G2.
+     - Draws microamperes and starts the reference without the controller
+     - A detector on vdda, a stacked long PMOS and an NMOS with their gates on vddd, clamps
+       the latch's output node low while vddd is missing. It draws 1.5 nA at fast_hot with
+       vddd 0.24 V under vdda.
+     - order_current (power_order, vdda up over 10 us with vddd at 0 V); split_off_current
+   * - 49
+     - The step register's selects reach the mux's inverters on vdda at vddd's level. At
+       fast_hot with vddd 1.08 V they draw 19 nA of the powered-down vdda current.
+     - Margin, outside the change
+     - None: split_off_current holds the sum under 50 nA.
+     - split_off_current
+   * - 50
+     - With vdda 1.08 V and vddd 1.32 V at ff, 85 C, each of the two kit buffers that take the
+       comparator's output draws 0.51 uA from vddd while that output is high.
+     - Margin, outside the change
+     - None: vddd's current is bound only with en low, where the output is held low.
+     - None
+
+Checked without a fault: switching of both edges at ss and sf, -40 and 85 C, with vddd 1.08 V
+and vdda 1.32 V (en and en_ramp reach 90% within 1.7 ns and fall within 2.8 ns, against
+2 us from en_ramp to the ramp's release); the reverse split at ss, -40 C, fs, -40 C and ff,
+85 C; each shifter's static current at the five MOS corners, -40 and 85 C, both splits, with
+the enable high and low (at most 2.8 nA); vddd up before vdda, vdda up 100 ns before vddd at
+seven corners, and vddd lost while the enable is low. Not checked in the reading: the
+shifters' layout, since the macro's top is not drawn.

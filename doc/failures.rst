@@ -984,3 +984,62 @@ the comparator and the ramp as schematics. On their extractions the typical stam
 and n2 - n0 774 at every fraction of make sweep at commit 964090b, and raw_error_90 read
 5.24 LSB at typical in the clean-clone run of commit 97c6d10, where it should read about 0. The
 bench now holds the stamps of commit 964090b.
+
+11. The logic supply apart from vdda
+====================================
+
+11.1 Reference dead with vddd under vdda
+----------------------------------------
+Every corner set vddd equal to vdda, so no bench ran the two supplies apart. At fast_hot with
+vdda 1.32 V and vddd 1.08 V, the reference never started (vref 0.053 V 27 us after en in
+power_down), the comparator never crossed ground, and the controller ended with overflow. The
+enables en and en_ramp came from kit buffers on vddd and swung only to vddd, but they drive PMOS
+gates whose sources are at vdda: the pull-up xmup on the reference's shared PMOS gate line, the
+kick's NAND and inverter, and XMoff on the ramp's mirror gate and the comparator's bias. With
+0.24 V from source to gate, xmup at ff and 85 C held the gate line up against the core, and the
+core kept its zero-current state.
+
+Moving the two buffers to vdda, with nothing else changed, made the conversion right again
+(code error -0.4 LSB at fast_hot with vddd 1.08 V), but the two kit cells' leakage raised the
+powered-down vdda current there from 33.18 to 45.10 nA, close to the limit of 50 nA, and their
+inputs at vddd's level raised the active vdda current from 5.36 to 6.23 uA. Each enable now passes a level shifter to
+vdda, ``sopra_shift``: its input complement is made on vddd, a cross-coupled pair of long PMOS
+loads and stacked short NMOS pull-downs latches on vdda, and an inverter on vdda drives the
+enable. The NMOS gates see at least 1.08 V, so the pair switches with vddd at either end of
+its range.
+
+11.2 Shifter latch undecided while vddd is missing
+--------------------------------------------------
+The first cut of the shifter had no defined state while vddd was at 0 V, since all four of
+its pull-downs were then off. When vdda rose first, the latch settled by leakage and coupling.
+Over a 1 ms vdda ramp it raised en and en_ramp at tt, 85 C and at ff, 27 C and started the
+reference without the controller, and with 12 mismatch seeds at tt, 27 C it did so in seven.
+Some of those runs stopped with 'timestep too small' at the divider's npn13G2 while the
+reference started during the ramp. At ff, 85 C over 10 us it left the latch's node halfway and
+the output inverters conducted. The power_order bench, with the first cut, reads 11,165 nA at
+fast_hot.
+
+A detector on vdda now follows vdda while vddd is missing, through two stacked 8 um PMOS whose
+gates are on vddd, and an NMOS clamp then holds the latch's output node low. Once vddd is up, an
+NMOS on vddd pulls the detector down. With vddd 0.24 V under vdda the stacked PMOS still
+conduct a little, 1.5 nA for each shifter at fast_hot. The mended shifter held en and en_ramp
+under 1 uV and vdda under 19 nA in every case of the first cut's runs, and power_order reads
+18.2 nA at fast_hot. power_down at the six crossing corners of ``make crossings``, with vddd at
+1.08 V and at 1.32 V, started the reference at each of them and read at most 13.7 nA of
+powered-down vdda current.
+
+The results, from ``signoff sim`` of the conversion, power_down and power_order benches on the
+extracted reference, comparator and ramp, are given in the following table.
+
+=============================== ============ ========== ========== ==========
+Case                            code error   span       first code off_na
+=============================== ============ ========== ========== ==========
+fast_hot, vddd 1.08 V, before   no code      none       none       33.18 nA
+fast_hot, vddd 1.08 V, after    -0.4 LSB     393        85.21 us   37.11 nA
+slow_cold, vddd 1.32 V, after   -0.4 LSB     372.5      81.46 us   not run
+=============================== ============ ========== ========== ==========
+
+The step register's selects still reach the mux's inverters on vdda at vddd's level, and at
+fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA.
+The rows whose names begin with split, and order_current, keep these cases in
+``signoff/sopra.toml``.

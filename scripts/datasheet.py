@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 
 # netlist of each bench's figures
-MACRO = "extracted reference, comparator and ramp; schematic mux and step register"
+MACRO = "extracted reference, comparator and ramp; schematic mux, enable shifters and step register"
 NETLIST = {
     "ref_startup":          "extracted",
     "ref_tempco":           "extracted",
@@ -27,6 +27,7 @@ NETLIST = {
     "conversion":           MACRO,
     "conversion_verilator": MACRO,
     "power_down":           MACRO,
+    "power_order":          MACRO,
     "model":                "model, parameters from the extracted reference, comparator and ramp and the schematic mux",
     "controller":           "logic, model",
     "controller_flow":      "routed layout",
@@ -59,7 +60,8 @@ SECTIONS = [
       "verilator_conversion", "split_function", "split_error_90", "split_reverse_function",
       "split_reverse_error_90"]),
     ("The supply currents are given in the following rows.",
-     ["active_current", "off_current", "split_off_current", "sleep_current", "conversion_energy"]),
+     ["active_current", "off_current", "split_off_current", "order_current", "sleep_current",
+      "conversion_energy"]),
     ("The model is compared with the transistors in the following rows.",
      ["model_agreement", "stamp_n0", "stamp_n1", "stamp_n2", "model_span", "model_inl"]),
     ("The controller and the drawn layout are checked by the following rows.",

@@ -17,9 +17,9 @@ reference (n2). The controller returns
 
     code = min(255, round(256 * (n1 - n0) / (n2 - n0)))
 
-so the comparator's offset and delay and the ramp's slope cancel, and then powers the macro
-down again. The reference needs no trim, and the macro uses sg13_lv MOS, npn13G2 and cap_cmim
-only.
+so the ramp's slope and the comparator's offset and delay cancel, except for the change of the
+offset with the input's level, and then powers the macro down again. The reference needs no
+trim, and the macro uses sg13_lv MOS, npn13G2 and cap_cmim only.
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked
@@ -338,13 +338,15 @@ with ``scripts/plot_layout.py``.
 
 The whole conversion was run with 10 fixed mismatch seeds at the typical corner at 10% and 90%
 of the reference, on the extracted reference, comparator and ramp, outside CI. Every code lies
-within 1.5 LSB of the ideal (SOPRA conversion mismatch, section 2). Each block's shortest bench was run once at six crossing corners of
-process, supply, temperature and passives, on the extracted reference, comparator and ramp,
-and no block stopped working or missed a row there but the sleep current, which is not met at
-fast_hot either (SOPRA crossing corners, section 2). With 30 fixed mismatch seeds at the four
-crossings at -40 C and at ff, 1.08 V, 85 C, the smallest branch of the reference has a mean
-less three sigma of at least 219 nA and no sample under 231 nA (SOPRA crossing corners,
-section 3).
+within 1.5 LSB of the ideal (SOPRA conversion mismatch, section 2). Each block's shortest bench
+was run once at six crossing corners of process, supply, temperature and passives, on the
+extracted reference, comparator and ramp, and no block stopped working or missed a row there but
+the sleep current, which is not met at fast_hot either (SOPRA crossing corners, section 2). The
+whole conversion was not run at these crossings. At sf, 1.08 V, -40 C the comparator's offset
+falls with the input's level, and conversions at 10% and 50% of the reference read more than 1.5
+LSB low. With 30 fixed mismatch seeds at the four crossings at -40 C and at ff, 1.08 V, 85 C,
+the smallest branch of the reference has a mean less three sigma of at least 219 nA and no
+sample under 231 nA (SOPRA crossing corners, section 3).
 
 The whole conversion was run at 12 fractions from 0.02 to 1.05 of the reference, none of them a
 fraction of section 4's rows, at the three corners, on the extracted reference, comparator and

@@ -7,9 +7,10 @@ settle for 25 us, releases one ramp and stamps three crossings on it: ground (n0
 
     code = min(255, round(256 * (n1 - n0) / (n2 - n0)))
 
-so the comparator's offset and delay and the ramp's slope cancel, and then powers the analog
-macro down again. The comparator steps the mux itself, through a small step register of kit
-standard cells in the macro, so a level just above the previous one is still stamped.
+so the ramp's slope and the comparator's offset and delay cancel, except for the change of the
+offset with the input's level, and then powers the analog macro down again. The comparator steps
+the mux itself, through a small step register of kit standard cells in the macro, so a level
+just above the previous one is still stamped.
 
 The reference biases a diode-connected npn13G2 from a current reference whose MOS resistor
 works in deep triode. A source-follower divider takes a third of VBE, and two stacked

@@ -7,7 +7,8 @@ SOPRA analog supply up before the logic supply
 * vdda over 10 us, vddd 20 us later
 * The reference's npn13G2 with self-heating fails the operating point at
 * zero current and -40 C, so the run starts from 0 V (uic). Vertices every 5%
-* of each ramp keep the step short, as in the powered-down bench.
+* of each ramp keep the step short, as in the powered-down bench: with four
+* on vddd's ramp a step spanned the logic's power-up at slow_cold.
 .param vdda_ramp=10u
 .param vddd_start=20u
 .param vddd_ramp=100n
@@ -17,12 +18,13 @@ Vdda    vdda       0 PWL(0 0
 + {0.45*vdda_ramp} {0.45*vdd} {0.5*vdda_ramp} {0.5*vdd} {0.55*vdda_ramp} {0.55*vdd} {0.6*vdda_ramp} {0.6*vdd}
 + {0.65*vdda_ramp} {0.65*vdd} {0.7*vdda_ramp} {0.7*vdd} {0.75*vdda_ramp} {0.75*vdd} {0.8*vdda_ramp} {0.8*vdd}
 + {0.85*vdda_ramp} {0.85*vdd} {0.9*vdda_ramp} {0.9*vdd} {0.95*vdda_ramp} {0.95*vdd} {vdda_ramp} {vdd})
-Vmacro  vddd_macro 0 PWL(0 0 {vddd_start} 0
-+ {vddd_start+0.25*vddd_ramp} {0.25*vddd} {vddd_start+0.5*vddd_ramp} {0.5*vddd}
-+ {vddd_start+0.75*vddd_ramp} {0.75*vddd} {vddd_start+vddd_ramp} {vddd})
 Vddd    vddd       0 PWL(0 0 {vddd_start} 0
-+ {vddd_start+0.25*vddd_ramp} {0.25*vddd} {vddd_start+0.5*vddd_ramp} {0.5*vddd}
-+ {vddd_start+0.75*vddd_ramp} {0.75*vddd} {vddd_start+vddd_ramp} {vddd})
++ {vddd_start+0.05*vddd_ramp} {0.05*vddd} {vddd_start+0.1*vddd_ramp} {0.1*vddd} {vddd_start+0.15*vddd_ramp} {0.15*vddd} {vddd_start+0.2*vddd_ramp} {0.2*vddd}
++ {vddd_start+0.25*vddd_ramp} {0.25*vddd} {vddd_start+0.3*vddd_ramp} {0.3*vddd} {vddd_start+0.35*vddd_ramp} {0.35*vddd} {vddd_start+0.4*vddd_ramp} {0.4*vddd}
++ {vddd_start+0.45*vddd_ramp} {0.45*vddd} {vddd_start+0.5*vddd_ramp} {0.5*vddd} {vddd_start+0.55*vddd_ramp} {0.55*vddd} {vddd_start+0.6*vddd_ramp} {0.6*vddd}
++ {vddd_start+0.65*vddd_ramp} {0.65*vddd} {vddd_start+0.7*vddd_ramp} {0.7*vddd} {vddd_start+0.75*vddd_ramp} {0.75*vddd} {vddd_start+0.8*vddd_ramp} {0.8*vddd}
++ {vddd_start+0.85*vddd_ramp} {0.85*vddd} {vddd_start+0.9*vddd_ramp} {0.9*vddd} {vddd_start+0.95*vddd_ramp} {0.95*vddd} {vddd_start+vddd_ramp} {vddd})
+Vmacro  vddd_macro vddd 0                    $ the macro's own vddd current
 
 * controller outputs, unpowered and then in reset
 Vlow    low_source     0 0

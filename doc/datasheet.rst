@@ -741,9 +741,9 @@ right. It is made by ``make plots`` with ``scripts/plot_layout.py``.
 One row of section 4 is not met. It stands in ``signoff/pending`` with its best figure.
 
 The sleep current, the analog supply and the macro's own ``vddd`` with ``en_in`` low, is bound
-at 50 nA at fast_hot by the project, and reads 179.0 nA. The analog supply's part, 14.7 nA, was
+at 50 nA at fast_hot by the project, and reads 180.6 nA. The analog supply's part, 15.5 nA, was
 halved by a longer divider switch and a stacked pull-down in the kick, but the macro's 21 kit
-cells on ``vddd`` leak about 164 nA. Three attempts at a switched logic rail that removes
+cells on ``vddd`` leak about 165 nA. Three attempts at a switched logic rail that removes
 ``vddd`` from them while off are recorded in SOPRA design failures, section 4.17. Each met the
 row in simulation but stopped conversions or the wake-up with 'timestep too small', so none is
 kept. Those stops came with the former solver settings, before the charge tolerance of 1 fC

@@ -1043,3 +1043,16 @@ The step register's selects still reach the mux's inverters on vdda at vddd's le
 fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA.
 The rows whose names begin with split, and order_current, keep these cases in
 ``signoff/sopra.toml``.
+
+11.3 Supply-order run stopped at slow_cold
+------------------------------------------
+In the clean-clone run of commit e289a4c, power_order stopped at slow_cold with 'timestep too
+small' 40.7 ns into the 100 ns vddd ramp, naming the divider's npn13G2. en, en_ramp and vref
+stayed at their powered-down levels up to the stop, so the reference took no part in it. The
+vddd ramp had a vertex every 25%, and a step of 8.2 ns, the last before the stop, spanned the
+power-up of the kit cells on vddd. This is the stop of section 10.1, with the logic's supply
+ramped alone. vddd's ramp now has a vertex every 5%, as vdda's has. With vddd ramps of 20 ns,
+100 ns and 1 us and vdda ramps of 1 and 10 us, at the three corners and the six crossing
+corners of ``make crossings``, all 48 runs completed (``signoff sim`` of
+``sweeps/crossings.toml``). The current with vddd missing read at most 18.2 nA (fast_hot), and
+en peaked at 0.12 V during vdda's ramp.

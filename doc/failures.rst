@@ -1023,13 +1023,15 @@ A detector on vdda now follows vdda while vddd is missing, through two stacked 8
 gates are on vddd, and an NMOS clamp then holds the latch's output node low. Once vddd is up, an
 NMOS on vddd pulls the detector down. With vddd 0.24 V under vdda the stacked PMOS still
 conduct a little, 1.5 nA for each shifter at fast_hot. The mended shifter held en and en_ramp
-under 1 uV and vdda under 19 nA in every case of the first cut's runs, and power_order reads
+under 1 uV and vdda under 19 nA in every case of the first cut's runs (the decks of SOPRA design
+review, section 10, on the schematic cells), and power_order reads
 18.2 nA at fast_hot. power_down at the six crossing corners of ``make crossings``, with vddd at
 1.08 V and at 1.32 V, started the reference at each of them and read at most 13.7 nA of
 powered-down vdda current.
 
-The results, from ``signoff sim`` of the conversion, power_down and power_order benches on the
-extracted reference, comparator and ramp, are given in the following table.
+The results, from ``signoff sim`` of the conversion and power_down benches on the extracted
+reference, comparator and ramp, with the shifters of commit b9ef059, are given in the following
+table.
 
 =============================== ============ ========== ========== ==========
 Case                            code error   span       first code off_na
@@ -1040,8 +1042,7 @@ slow_cold, vddd 1.32 V, after   -0.4 LSB     372.5      81.46 us   not run
 =============================== ============ ========== ========== ==========
 
 The step register's selects still reach the mux's inverters on vdda at vddd's level, and at
-fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA.
-The rows whose names begin with split, and order_current, keep these cases in
+fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA. The rows whose names begin with split, and order_current, keep these cases in
 ``signoff/sopra.toml``.
 
 11.3 Supply-order run stopped at slow_cold

@@ -105,9 +105,12 @@ matching. The pictures below are made by `make plots` with `scripts/plot_layout.
 
 The table gives every row of `signoff/sopra.toml`, `signoff/sopra_ref.toml`,
 `signoff/sopra_comp.toml` and `signoff/sopra_ramp.toml` with the bench and configuration that
-made it, from the run of `.ci/run` on a clean clone of commit e83ad1a on 2026-12-26 with an
-empty HOME, which took 1,373 s of wall time (22.9 minutes, inside the aim of 30) and 163 CPU
-minutes on 8 cores. In every bench of `sopra.toml` the reference, the comparator and the ramp
+made it, from the run of `.ci/run` on a clean clone of commit d53aa11 on 2026-12-27 with an
+empty HOME, which took 2,332 s of wall time (38.9 minutes, over the aim of 30) and 258 CPU
+minutes on 8 cores, over the project's bar of 180. The machine of that run was slower than
+those of the earlier records: it ran the typical conversion at half the reference of commit
+9182932 in 219 to 270 s of ngspice analysis time, where `make sweep` at commit 964090b recorded
+131 to 152 s for the typical conversions of the same cells. In every bench of `sopra.toml` the reference, the comparator and the ramp
 are the extractions of their drawn layouts, and the mux, the two enable shifters and the step
 register are schematics with estimated wire loads; the controller runs in d_cosim under Icarus, or under Verilator in
 `conversion_verilator`. `ref_loops` opens each of the reference's loops in a copy of its
@@ -137,39 +140,45 @@ datasheet` (`scripts/datasheet.py`) from the runs' values.csv.
 | psrr_100khz | printed | 29.53 to 32.3 | dB | typical, slow_cold, fast_hot | printed | extracted | signoff/sopra.toml, bench ref_supply |
 | reference_noise | printed | 114.8 to 150.6 | uV | typical, slow_cold, fast_hot | printed | extracted | signoff/sopra.toml, bench ref_supply |
 | tc_ref_extracted | at most 150 | 30.16 to 54.32 | ppm/C | typical, slow_cold, fast_hot | met | extracted | signoff/sopra_ref.toml, bench ref_tempco |
-| function_typical | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| function | at least 1 | 1 |  | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| first_code | at most 120 | 81.46 to 85.21 | us | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| error_10 | -1.5 to 1.5 | -0.6 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| error_50 | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| error_90 | -1.5 to 1.5 | -0.4 to 0.6 | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| raw_error_90 | printed | -12.11 to 6.086 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| range_ends | -1.5 to 1.5 | -0.24 to 0.24 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| range_limits | -1.5 to 1.5 | -0.44 to 0.56 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| ramp_counts | 256 to 560 | 373 to 393 | counts | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| span_mismatch | 256 to 560 | 342.6 to 422.6 (60 values) | counts | slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench ground_crossing |
-| span_sigma | at most 0.045 | 0.04408 |  | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench ground_crossing |
-| ground_crossing | at least 125 | 4,099 to 5,744 (30 values) | ns | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench ground_crossing |
-| ground_crossing_corners | at least 125 | 4,043 to 5,234 | ns | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench ground_crossing |
-| ground_crossing_mismatch | at least 125 | 3,466 to 6,233 (60 values) | ns | slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench ground_crossing |
-| comparator_offset | printed | 32.59 to 38.14 | mV | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_delay |
-| comparator_delay | printed | 97.04 to 129.3 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_delay |
-| comparator_delay_change | printed | 19.65 to 24.84 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_delay |
-| comp_o1_fall | printed | 54.17 to 128.1 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_o1_low | printed | 0.007825 to 0.05889 | V | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_rise | printed | 10.18 to 19.3 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_o1_rise | printed | 10.5 to 14.09 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_fall | printed | 3.91 to 6.04 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_step_fall | printed | 23.13 to 25.5 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_edge_charge | printed | 0.1649 to 0.7534 | pC | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comp_edge_peak | printed | 218.1 to 721.5 | uA | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_edge |
-| comparator_noise | printed | 101.2 to 149.6 | uV | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_noise |
-| code_noise_90 | printed | 0.1083 to 0.1642 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench comp_noise |
-| verilator_conversion | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion_verilator |
-| active_current | at most 6 | 5.306 | uA | typical | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
-| off_current | at most 50 | 14.66 | nA | fast_hot | met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench power_down |
-| sleep_current | at most 50 | 179 | nA | fast_hot | not met | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench power_down |
-| conversion_energy | printed | 0.5095 | nJ | typical | printed | extracted reference, comparator and ramp; schematic mux and step register | signoff/sopra.toml, bench conversion |
+| function_typical | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| function | at least 1 | 1 |  | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| first_code | at most 120 | 81.46 to 85.21 | us | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| error_10 | -1.5 to 1.5 | -0.6 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| error_50 | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| error_90 | -1.5 to 1.5 | -0.4 to 0.6 | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| raw_error_90 | printed | -12.11 to 6.086 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| range_ends | -1.5 to 1.5 | -0.24 to 0.24 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| range_limits | -1.5 to 1.5 | -0.44 to 0.56 (6 values) | LSB | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| ramp_counts | 256 to 560 | 373 to 393 | counts | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| span_mismatch | 256 to 560 | 342.6 to 422.6 (60 values) | counts | slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench ground_crossing |
+| span_sigma | at most 0.045 | 0.04408 |  | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench ground_crossing |
+| ground_crossing | at least 125 | 4,099 to 5,744 (30 values) | ns | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench ground_crossing |
+| ground_crossing_corners | at least 125 | 4,043 to 5,234 | ns | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench ground_crossing |
+| ground_crossing_mismatch | at least 125 | 3,466 to 6,233 (60 values) | ns | slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench ground_crossing |
+| comparator_offset | printed | 32.59 to 38.14 | mV | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_delay |
+| comparator_delay | printed | 97.04 to 129.3 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_delay |
+| comparator_delay_change | printed | 19.65 to 24.84 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_delay |
+| comp_o1_fall | printed | 54.12 to 128.1 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_o1_low | printed | 0.007689 to 0.05898 | V | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_rise | printed | 10.19 to 19.29 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_o1_rise | printed | 10.49 to 14.1 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_fall | printed | 3.89 to 6.03 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_step_fall | printed | 23.14 to 25.49 | ns | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_edge_charge | printed | 0.1648 to 0.753 | pC | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comp_edge_peak | printed | 218.1 to 721.4 | uA | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_edge |
+| comparator_noise | printed | 101.2 to 149.6 | uV | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_noise |
+| code_noise_90 | printed | 0.1083 to 0.1642 | LSB | typical, slow_cold, fast_hot | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench comp_noise |
+| verilator_conversion | -1.5 to 1.5 | 0 | LSB | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion_verilator |
+| split_function | at least 1 | 1 |  | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| split_error_90 | -1.5 to 1.5 | -0.4 | LSB | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| split_reverse_function | at least 1 | 1 |  | slow_cold | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| split_reverse_error_90 | -1.5 to 1.5 | -0.4 | LSB | slow_cold | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| active_current | at most 6 | 5.3 | uA | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
+| off_current | at most 50 | 15.54 | nA | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
+| split_off_current | at most 50 | 37.11 | nA | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
+| order_current | at most 50 | 0.1784 to 18.2 | nA | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_order |
+| sleep_current | at most 50 | 180.6 | nA | fast_hot | not met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
+| conversion_energy | printed | 0.5086 | nJ | typical | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
 | model_agreement | at most 1 | 0 | LSB | typical | met | model, parameters from the extracted reference, comparator and ramp and the schematic mux | signoff/sopra.toml, bench model |
 | stamp_n0 | at most 2 | 0 | half periods | typical | met | model, parameters from the extracted reference, comparator and ramp and the schematic mux | signoff/sopra.toml, bench model |
 | stamp_n1 | at most 2 | 1 | half periods | typical | met | model, parameters from the extracted reference, comparator and ramp and the schematic mux | signoff/sopra.toml, bench model |

@@ -25,13 +25,13 @@ XMnrst2  reset_stack in_b vss         vss sg13_lv_nmos w=0.3u l=0.13u  $ as the 
 * With vddd at 0 V all four pull-downs are off and the latch settles by
 * leakage, so a slow vdda ramp could raise the enable. logic_off follows
 * vdda until vddd comes up and then clamps shift low.
-XMdp1  logic_off_stack vddd vdda vdda sg13_lv_pmos w=0.15u l=8u   $ vddd 0.24 V under vdda: 1.5 nA at fast_hot
+XMdp1  logic_off_stack vddd vdda vdda sg13_lv_pmos w=0.15u l=8u   $ long L: 1.5 nA for the pair at fast_hot, vddd 0.24 V below vdda
 XMdp2  logic_off  vddd    logic_off_stack vdda sg13_lv_pmos w=0.15u l=8u  $ stacked against that current
 XMdn   logic_off  vddd    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ wins against the PMOS stack
 XMclamp shift     logic_off vss vss sg13_lv_nmos w=0.3u  l=0.13u  $ overpowers XMpreset
 
 * output driver on vdda
-XMop   out        shift_b vdda vdda sg13_lv_pmos w=0.3u  l=0.5u   $ off in power-down: L 0.5 um leaks least
+XMop   out        shift_b vdda vdda sg13_lv_pmos w=0.3u  l=0.5u   $ en edge in ns into nine gates; L 0.5 um leaks least
 XMon   out        shift_b vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ holds the enable low
 
 * wire loads

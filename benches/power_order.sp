@@ -24,14 +24,12 @@ Vddd    vddd       0 PWL(0 0 {vddd_start} 0
 + {vddd_start+0.45*vddd_ramp} {0.45*vddd} {vddd_start+0.5*vddd_ramp} {0.5*vddd} {vddd_start+0.55*vddd_ramp} {0.55*vddd} {vddd_start+0.6*vddd_ramp} {0.6*vddd}
 + {vddd_start+0.65*vddd_ramp} {0.65*vddd} {vddd_start+0.7*vddd_ramp} {0.7*vddd} {vddd_start+0.75*vddd_ramp} {0.75*vddd} {vddd_start+0.8*vddd_ramp} {0.8*vddd}
 + {vddd_start+0.85*vddd_ramp} {0.85*vddd} {vddd_start+0.9*vddd_ramp} {0.9*vddd} {vddd_start+0.95*vddd_ramp} {0.95*vddd} {vddd_start+vddd_ramp} {vddd})
-Vmacro  vddd_macro vddd 0                    $ the macro's own vddd current
 
 * controller outputs, unpowered and then in reset
 Vlow    low_source     0 0
-Vrst    reset_source   vddd 0                 $ ramp_reset follows vddd
 Ren     low_source     en_in          1k      $ source impedances
 Renr    low_source     en_ramp_in     1k
-Rrst    reset_source   ramp_reset_in  1k
+Rrst    vddd           ramp_reset_in  1k      $ in reset: ramp_reset follows vddd
 Rlst    low_source     listen_in      1k
 
 * input at half the reference through 10 kOhm
@@ -39,7 +37,7 @@ Evin    vin_source 0 vref 0 0.5
 Rvin    vin_source vin 10k                   $ sensor source impedance
 
 * macro, outputs into kit buffers as on the controller's inputs
-Xadc vdda vddd_macro 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
+Xadc vdda vddd 0 vin en_in en_ramp_in ramp_reset_in listen_in comp_out step0_out step1_out vref
 + sopra_adc
 Xload  comp_load  comp_out  vddd 0 sg13g2_buf_1  $ the controller's input load
 Xload0 step0_load step0_out vddd 0 sg13g2_buf_1  $ the controller's input load
@@ -61,5 +59,6 @@ echo "missing_na = $&missing_na"
 echo "present_na = $&present_na"
 echo "en_peak_v = $&en_peak_v"
 echo "en_ramp_peak_v = $&en_ramp_peak_v"
+echo "vref_missing_v = $&vref_missing"
 .endc
 .end

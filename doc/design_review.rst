@@ -629,6 +629,6 @@ Checked without a fault: switching of both edges at ss and sf, -40 and 85 C, wit
 and vdda 1.32 V (en and en_ramp reach 90% within 1.7 ns and fall within 2.8 ns, against
 2 us from en_ramp to the ramp's release); the reverse split at ss, -40 C, fs, -40 C and ff,
 85 C; each shifter's static current at the five MOS corners, -40 and 85 C, both splits, with
-the enable high and low (at most 2.8 nA); vddd up before vdda, vdda up 100 ns before vddd at
-seven corners, and vddd lost while the enable is low. Not checked in the reading: the
+the enable high and low (at most 2.8 nA); vddd up before vdda; vdda up over 100 ns and vddd
+20 us later, at seven corners; and vddd lost while the enable is low. Not checked in the reading: the
 shifters' layout, since the macro's top is not drawn.

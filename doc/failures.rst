@@ -997,16 +997,18 @@ enables en and en_ramp came from kit buffers on vddd and swung only to vddd, but
 gates whose sources are at vdda: the pull-up xmup on the reference's shared PMOS gate line, the
 kick's NAND and inverter, and XMoff on the ramp's mirror gate and the comparator's bias. With
 0.24 V from source to gate, xmup at ff and 85 C held the gate line up against the core, and the
-core kept its zero-current state.
+core kept its zero-current state (``signoff sim`` of commit b2d79b1 on the extracted reference,
+comparator and ramp).
 
-Moving the two buffers to vdda, with nothing else changed, made the conversion right again
-(code error -0.4 LSB at fast_hot with vddd 1.08 V), but the two kit cells' leakage raised the
-powered-down vdda current there from 33.18 to 45.10 nA, close to the limit of 50 nA, and their
-inputs at vddd's level raised the active vdda current from 5.36 to 6.23 uA. Each enable now passes a level shifter to
+In a scratch copy of commit b2d79b1 with the two buffers moved to vdda and nothing else
+changed, the conversion was right again (code error -0.4 LSB at fast_hot with vddd 1.08 V), but
+the two kit cells' leakage raised the powered-down vdda current there from 33.18 to 45.10 nA,
+close to the limit of 50 nA, and with their inputs at vddd's level the active vdda current read
+6.23 uA, against 5.36 uA with the shifters below. Each enable now passes a level shifter to
 vdda, ``sopra_shift``: its input complement is made on vddd, a cross-coupled pair of long PMOS
 loads and stacked short NMOS pull-downs latches on vdda, and an inverter on vdda drives the
-enable. The NMOS gates see at least 1.08 V, so the pair switches with vddd at either end of
-its range.
+enable. The NMOS gates see at least 1.08 V, so the pair switches with vddd at either end of its
+range.
 
 11.2 Shifter latch undecided while vddd is missing
 --------------------------------------------------
@@ -1021,13 +1023,12 @@ fast_hot.
 
 A detector on vdda now follows vdda while vddd is missing, through two stacked 8 um PMOS whose
 gates are on vddd, and an NMOS clamp then holds the latch's output node low. Once vddd is up, an
-NMOS on vddd pulls the detector down. With vddd 0.24 V under vdda the stacked PMOS still
-conduct a little, 1.5 nA for each shifter at fast_hot. The mended shifter held en and en_ramp
-under 1 uV and vdda under 19 nA in every case of the first cut's runs (the decks of SOPRA design
-review, section 10, on the schematic cells), and power_order reads
-18.2 nA at fast_hot. power_down at the six crossing corners of ``make crossings``, with vddd at
-1.08 V and at 1.32 V, started the reference at each of them and read at most 13.7 nA of
-powered-down vdda current.
+NMOS on vddd pulls the detector down. With vddd 0.24 V under vdda the stacked PMOS still conduct
+a little, 1.5 nA for each shifter at fast_hot. The mended shifter held en and en_ramp under 1 uV
+and vdda under 19 nA in every case of the first cut's runs (the decks of SOPRA design review,
+section 10, on the schematic cells), and power_order reads 18.2 nA at fast_hot. power_down at
+the six crossing corners of ``make crossings``, with vddd at 1.08 V and at 1.32 V, started the
+reference at each of them and read at most 13.7 nA of powered-down vdda current.
 
 The results, from ``signoff sim`` of the conversion and power_down benches on the extracted
 reference, comparator and ramp, with the shifters of commit b9ef059, are given in the following
@@ -1042,8 +1043,8 @@ slow_cold, vddd 1.32 V, after   -0.4 LSB     372.5      81.46 us   not run
 =============================== ============ ========== ========== ==========
 
 The step register's selects still reach the mux's inverters on vdda at vddd's level, and at
-fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA. The rows whose names begin with split, and order_current, keep these cases in
-``signoff/sopra.toml``.
+fast_hot with vddd 1.08 V they take 19 nA of the 37.11 nA. The rows whose names begin with
+split, and order_current, keep these cases in ``signoff/sopra.toml``.
 
 11.3 Supply-order run stopped at slow_cold
 ------------------------------------------

@@ -105,8 +105,8 @@ matching. The pictures below are made by `make plots` with `scripts/plot_layout.
 
 The table gives every row of `signoff/sopra.toml`, `signoff/sopra_ref.toml`,
 `signoff/sopra_comp.toml` and `signoff/sopra_ramp.toml` with the bench and configuration that
-made it, from the run of `.ci/run` on a clean clone of commit d53aa11 on 2026-12-27 with an
-empty HOME, which took 2,332 s of wall time (38.9 minutes, over the aim of 30) and 258 CPU
+made it, from the run of `.ci/run` on a clean clone of commit d30b435 on 2026-12-27 with an
+empty HOME, which took 2,374 s of wall time (39.6 minutes, over the aim of 30) and 265 CPU
 minutes on 8 cores, over the project's bar of 180. The machine of that run was slower than
 those of the earlier records: it ran the typical conversion at half the reference of commit
 9182932 in 219 to 270 s of ngspice analysis time, where `make sweep` at commit 964090b recorded
@@ -176,7 +176,7 @@ datasheet` (`scripts/datasheet.py`) from the runs' values.csv.
 | active_current | at most 6 | 5.3 | uA | typical | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
 | off_current | at most 50 | 15.54 | nA | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
 | split_off_current | at most 50 | 37.11 | nA | fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
-| order_current | at most 50 | 0.1784 to 18.2 | nA | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_order |
+| order_current | at most 50 | 0.1785 to 18.2 | nA | typical, slow_cold, fast_hot | met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_order |
 | sleep_current | at most 50 | 180.6 | nA | fast_hot | not met | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench power_down |
 | conversion_energy | printed | 0.5086 | nJ | typical | printed | extracted reference, comparator and ramp; schematic mux, enable shifters and step register | signoff/sopra.toml, bench conversion |
 | model_agreement | at most 1 | 0 | LSB | typical | met | model, parameters from the extracted reference, comparator and ramp and the schematic mux | signoff/sopra.toml, bench model |
